@@ -1,0 +1,169 @@
+* ----------------------------------------------------------------------------
+* comparator_core.sp   preamplifier, offset-cancelled latch and decision
+* ----------------------------------------------------------------------------
+*
+* Junction areas follow one rule for every device here: the drain and source
+* diffusions are 0.34 um long, so as = ad = 0.34u * W and ps = pd = 2 * (W + 0.34u).
+
+.subckt comparator_core INP INN VCM DEC AZ AZ_B SHORT SHORT_B ISO ISO_B EQ EQ_B
++ LATCH LATCH_B VBN VBP PD VDD VSS
+
+* ============================================================================
+* Input isolation and autozero short
+* ============================================================================
+
+* isolation, L = 0.5 um for the lowest threshold at mid-rail (tau < 1.5 ns at slow)
+XISON    INP  ISO  GP   VSS  sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XISOP    INP  ISO_B GP VDD  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XISNN    INN  ISO  GN   VSS  sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XISNP    INN  ISO_B GN VDD  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+XSHPN    GP   SHORT VCM   VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHPP    GP   SHORT_B VCM VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSHNN    GN   SHORT VCM   VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHNP    GN   SHORT_B VCM VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ============================================================================
+* Preamplifier
+* ============================================================================
+
+* pair in moderate inversion, VGS about 0.35 V at slow leaves 0.2 V for the tail
+XM1      ON1  GP   TAIL  VSS  sg13_lv_nmos w=20u  l=1u   ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM2      OP1  GN   TAIL  VSS  sg13_lv_nmos w=20u  l=1u   ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* tail, 1.5 bias units (15 uA), and its power-down switch
+XMT      TAIL VBN  TAILS VSS  sg13_lv_nmos w=6u   l=2u   ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMTS     TAILS PD_B VSS  VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* loads, about 53 kOhm for a gain of 8 at typical
+XRL1     VDD  ON1  VSS  rhigh w=0.5u l=19.5u
+XRL2     VDD  OP1  VSS  rhigh w=0.5u l=19.5u
+
+* output equalizer, first part of every preamplification phase
+XEQN     OP1  EQ   ON1    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XEQP     OP1  EQ_B ON1  VDD  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ============================================================================
+* Output offset storage
+* ============================================================================
+
+* top plate on the floating gain-stage side, where its parasitic is smaller
+XCOFP    XP   OP1  cap_cmim w=10u l=10u
+XCOFN    XN   ON1  cap_cmim w=10u l=10u
+
+* ============================================================================
+* Gain stage with input offset storage
+* ============================================================================
+
+* common-source pair, one bias unit per side
+XM5      YN   XP   SA    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6      YP   XN   SA    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSA     SA   PD_B VSS   VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+XM7      YN   VBP  VDD   VDD  sg13_lv_pmos w=8u   l=2u   ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8      YP   VBP  VDD   VDD  sg13_lv_pmos w=8u   l=2u   ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* feedback T-switches, middle node held at VCM while open
+XFP1     XP   AZ   TP    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFP2     TP   AZ   YN    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFP3     TP   AZ_B VCM  VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFN1     XN   AZ   TN    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFN2     TN   AZ   YP    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFN3     TN   AZ_B VCM  VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reset, held with the equalizer
+XRSN     YP   EQ   YN    VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRSP     YP   EQ_B YN  VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ============================================================================
+* Regeneration in the latch phase
+* ============================================================================
+
+XMLN1    YP   YN   SLN   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLN2    YN   YP   SLN   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLNS    SLN  LATCH VSS  VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLP1    YP   YN   SLP   VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLP2    YN   YP   SLP   VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLPS    SLP  LATCH_B VDD VDD sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ============================================================================
+* Decision latch
+* ============================================================================
+
+* Set needs one output above a high threshold and the other below a low one,
+* so that outputs resting at their common mode never set or reset the latch.
+
+* high-threshold detectors, HPB and HNB precharged high outside the latch phase
+XHPP     HPB  YP   VDD   VDD  sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XHPN     HPB  YP   HPF   VSS  sg13_lv_nmos w=0.3u l=0.5u  as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XHPF     HPF  LATCH VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XHPR     HPB  LATCH VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XHNP     HNB  YN   VDD   VDD  sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XHNN     HNB  YN   HNF   VSS  sg13_lv_nmos w=0.3u l=0.5u  as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XHNF     HNF  LATCH VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XHNR     HNB  LATCH VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XIPP     HP   HPB  VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XIPN     HP   HPB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XINP     HN   HNB  VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XINN     HN   HNB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* low-threshold detectors, LP and LN discharged outside the latch phase
+XLPP     LP   YP   LPH   VDD  sg13_lv_pmos w=0.3u l=0.5u  as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XLPH     LPH  LATCH_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XLPN     LP   YP   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLPR     LP   LATCH_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XLNP     LN   YN   LNH   VDD  sg13_lv_pmos w=0.3u l=0.5u  as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XLNH     LNH  LATCH_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XLNN     LN   YN   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLNR     LN   LATCH_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* set when YP is high and YN low, reset for the opposite
+XS1P     SETB LATCH VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XS2P     SETB HP   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XS3P     SETB LN   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XS1N     SETB LATCH S1   VSS  sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+XS2N     S1   HP   S2    VSS  sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+XS3N     S2   LN   VSS   VSS  sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+
+XR1P     RSTB LATCH VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XR2P     RSTB HN   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XR3P     RSTB LP   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XR1N     RSTB LATCH R1   VSS  sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+XR2N     R1   HN   R2    VSS  sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+XR3N     R2   LP   VSS   VSS  sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+
+* NAND set-reset latch
+XQ1P     Q    SETB VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQ2P     Q    QB   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQ1N     Q    SETB Q1    VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQ2N     Q1   QB   VSS   VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQB1P    QB   RSTB VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQB2P    QB   Q    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQB1N    QB   RSTB QB1   VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XQB2N    QB1  Q    VSS   VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+
+* output driver
+XDOP     DEC  QB   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDON     DEC  QB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ============================================================================
+* Power-down
+* ============================================================================
+
+XPDP     PD_B PD   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPDN     PD_B PD   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+
+CWGP     GP   VSS  5f
+CWGN     GN   VSS  5f
+CWOP     OP1  VSS  3f
+CWON     ON1  VSS  3f
+CWXP     XP   VSS  2f
+CWXN     XN   VSS  2f
+CWYP     YP   VSS  2f
+CWYN     YN   VSS  2f
+
+.ends comparator_core
