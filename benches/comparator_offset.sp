@@ -37,12 +37,18 @@ XSRC2    ibias  iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16
 VCMS     vcms   0  0.55
 RCM      vcms   vcm  1k
 
-VCLK     clk    0  PULSE(0 {vdd} {tstart} 1n 1n {tck/2-1n} {tck})
-VSAMPLE  sample 0  PWL(0 0 {tstart+tlog} 0 {tstart+tlog+0.2n} {vdd}
-+                      {tstart+2*tck+tlog} {vdd} {tstart+2*tck+tlog+0.2n} 0)
-VCONV    conv   0  PWL(0 0 {tstart+2*tck+tlog} 0 {tstart+2*tck+tlog+0.2n} {vdd}
+VCLK     clks   0  PULSE(0 {vdd} {tstart} 1n 1n {tck/2-1n} {tck})
+RCLK     clks   clk  50
+
+* SAMPLE and CONV as the logic gives them, one clock-to-output delay late
+VSAMPLE  samples 0  PWL(0 0 {tstart+tlog} 0 {tstart+tlog+0.2n} {vdd}
++                      {tstart+1.5*tck+tlog} {vdd} {tstart+1.5*tck+tlog+0.2n} 0)
+VCONV    convs  0  PWL(0 0 {tstart+1.5*tck+tlog} 0 {tstart+1.5*tck+tlog+0.2n} {vdd}
 +                      {tstart+12*tck+tlog} {vdd} {tstart+12*tck+tlog+0.2n} 0)
-VPD      pd     0  0
+VPD      pds    0  0
+RSAMPLE  samples sample 200
+RCONV    convs  conv 200
+RPD      pds    pd   200
 
 * bottom plates: nine history steps, then the test step at clock 11
 VBOTP    bpd    0  PWL(0 {vbot}
@@ -72,9 +78,13 @@ RBOTN    bnd    botn {rref}
 CTOPP    topp   botp {ctop}
 CTOPN    topn   botn {ctop}
 
-* top plates rest at VCM, as after sampling a zero input
-RTOPP    topp   vcms 10meg
-RTOPN    topn   vcms 10meg
+* input at zero differential, tracked by the top plates in the sampling phase
+RINP     vcms   inp  200
+RINN     vcms   inn  200
+XTRPN    inp  trk   topp vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTRPP    inp  trk_b topp vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XTRNN    inn  trk   topn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTRNP    inn  trk_b topn vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ============================================================================
 * DUT
@@ -93,95 +103,99 @@ CDEC     dec    0  5f
 
 .control
 set num_threads=1
-save v(xdut.yp) v(xdut.yn) v(topp) v(topn) v(dec) v(vdd)
+save v(xdut.yp) v(xdut.yn) v(dec) v(vdd)
 
-let tck    = 83.333e-9
-let tlatch = 5e-9 + 11.5*tck
-let tread  = 5e-9 + 12*tck - 1e-9
-let step   = 0.1e-3
-let worst  = 0
+* latch edge of clock 11, and the decision read before the next rising edge
+let tl = 5e-9 + 11.5*83.333e-9 + 0.5e-9
+let tr = 5e-9 + 12*83.333e-9 - 1e-9
+set tlatch = "$&tl"
+set tread  = "$&tr"
+set step   = 1e-4
+set worst  = 0
 
 foreach h 1 2 3
   alterparam hist = $h
 
-  * interpolation between +-0.5 mV of the gain stage's output at the latch edge
-  alterparam vtest = 0.5e-3
+  * gain-stage output at the latch edge and the real decision, input zero
+  alterparam vtest = 0
   reset
-  tran 0.2n 1.007u
-  meas tran ypa find v(xdut.yp) at=$&tlatch
-  meas tran yna find v(xdut.yn) at=$&tlatch
-  meas tran tpa find v(topp) at=$&tlatch
-  meas tran tna find v(topn) at=$&tlatch
+  tran 0.5n 1.007u
+  meas tran ypz find v(xdut.yp) at=$tlatch
+  meas tran ynz find v(xdut.yn) at=$tlatch
+  meas tran dz  find v(dec) at=$tread
   meas tran vsup find v(vdd) at=1n
-  let vhalf = 0.5*vsup
-  let dya  = ypa - yna
-  let topa = tpa - tna
+  let dyz = ypz - ynz
+  let hz = 0
+  if dz > 0.5*vsup
+    let hz = 1
+  end
+  set dyz = "$&dyz"
+  set hz  = "$&hz"
 
-  alterparam vtest = -0.5e-3
-  reset
-  tran 0.2n 1.007u
-  meas tran ypb find v(xdut.yp) at=$&tlatch
-  meas tran ynb find v(xdut.yn) at=$&tlatch
-  meas tran tpb find v(topp) at=$&tlatch
-  meas tran tnb find v(topn) at=$&tlatch
-  let dyb  = ypb - ynb
-  let topb = tpb - tnb
-
-  let vest = -0.5e-3 + (0 - dyb)*(1e-3)/(dya - dyb)
-
-  * bracket with real decisions, widening until they differ
-  let vlo   = vest - step
-  let vhi   = vest + step
-  let found = 0
-  let tries = 0
-  while found eq 0
-    alterparam vtest = $&vlo
+  * slope from one run at +0.5 mV, taken once since history moves only the offset
+  if $h = 1
+    alterparam vtest = 0.5e-3
     reset
-    tran 0.2n 1.007u
-    meas tran dlo find v(dec) at=$&tread
-    meas tran tplo find v(topp) at=$&tlatch
-    meas tran tnlo find v(topn) at=$&tlatch
-    alterparam vtest = $&vhi
-    reset
-    tran 0.2n 1.007u
-    meas tran dhi find v(dec) at=$&tread
-    meas tran tphi find v(topp) at=$&tlatch
-    meas tran tnhi find v(topn) at=$&tlatch
-    if dlo < vhalf
-      if dhi > vhalf
-        let found = 1
-      end
+    tran 0.5n 1.007u
+    meas tran ypg find v(xdut.yp) at=$tlatch
+    meas tran yng find v(xdut.yn) at=$tlatch
+    let slope = (ypg - yng - $dyz)/0.5e-3
+    set slope = "$&slope"
+  end
+
+  * interpolated threshold, then a real decision beyond it on the far side of zero
+  let vest = -$dyz/$slope
+  set vest = "$&vest"
+  if $hz = 1
+    let vb = vest - $step
+    if vest > 0
+      let vb = -$step
     end
-    if found eq 0
-      if dlo > vhalf
-        let vlo = vlo - 2*step
+  else
+    let vb = vest + $step
+    if vest < 0
+      let vb = $step
+    end
+  end
+  set vb = "$&vb"
+  set found = 0
+  set tries = 0
+  while $found = 0
+    alterparam vtest = $vb
+    reset
+    tran 0.5n 1.007u
+    meas tran db find v(dec) at=$tread
+    meas tran vsup find v(vdd) at=1n
+    let hb = 0
+    if db > 0.5*vsup
+      let hb = 1
+    end
+    if hb = $hz
+      let vnext = $vb + 2*$step
+      if $hz = 1
+        let vnext = $vb - 2*$step
       end
-      if dhi < vhalf
-        let vhi = vhi + 2*step
-      end
-      let tries = tries + 1
-      if tries > 5
-        echo "no bracket after six widenings"
+      set vb = "$&vnext"
+      let tries = $tries + 1
+      set tries = "$&tries"
+      if $tries > 5
+        echo "history $h: no opposite decision after six widenings"
         quit 1
       end
+    else
+      set found = 1
     end
   end
 
-  * bound farthest from zero, at the top plates
-  let blo = tplo - tnlo
-  let bhi = tphi - tnhi
-  let bound = blo
-  if abs(bhi) > abs(blo)
-    let bound = bhi
-  end
-  let bound_mv = 1e3*bound
-  echo "history $h: threshold between $&blo and $&bhi V"
-  if abs(bound) > abs(worst)
-    let worst = bound
+  * the bracket is zero and vb, so vb is the bound farthest from zero
+  echo "history $h: estimate $vest V, decisions differ between 0 and $vb V"
+  let bound = $vb
+  if abs(bound) > abs($worst)
+    set worst = "$vb"
   end
 end
 
-let offset_mv = 1e3*worst
+let offset_mv = 1e3*$worst
 echo "offset_mv = $&offset_mv"
 .endc
 
