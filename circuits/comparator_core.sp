@@ -12,10 +12,12 @@
 * Input isolation and autozero short
 * ============================================================================
 
-* isolation, L = 0.5 um for the lowest threshold at mid-rail (tau < 1.5 ns at slow)
-XISON    INP  ISO  GP   VSS  sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* isolation. The NMOS gate area is kept small because its gate tunnelling
+* current (about 2.5 nA/um2 at fast with the plate at 0.16 V) discharges a
+* low top plate and follows the residue's sign.
+XISON    INP  ISO  GP   VSS  sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u  pd=3.08u
 XISOP    INP  ISO_B GP VDD  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XISNN    INN  ISO  GN   VSS  sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XISNN    INN  ISO  GN   VSS  sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u  pd=3.08u
 XISNP    INN  ISO_B GN VDD  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 XSHPN    GP   SHORT VCM   VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,6 +40,12 @@ XMTS     TAILS PD_B VSS  VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8
 * loads, about 53 kOhm for a gain of 8 at typical
 XRL1     VDD  ON1  VSS  rhigh w=0.5u l=19.5u
 XRL2     VDD  OP1  VSS  rhigh w=0.5u l=19.5u
+
+* Swing clamp. A saturated preamplifier would otherwise pull one gain-stage
+* input to about 0 V, where the open feedback switch conducts from VCM and
+* charges Cof by several mV over a few bit cycles at fast.
+XCLA     OP1  OP1  ON1   VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCLB     ON1  ON1  OP1   VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output equalizer, first part of every preamplification phase
 XEQN     OP1  EQ   ON1    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the run that showed them.
+
+## 1 Comparator switches wired with source and gate swapped
+
+The first comparator netlist decided at random in a scratch transient at tt. Several switch lines had been written
+in the order drain, source, gate, while the kit's subcircuit takes drain, gate, source, bulk. Every switch line was
+rewritten in the kit's order, and the decisions at +0.2 V, -0.4 mV, -0.2 V and +0.4 mV then came out right at tt, slow
+and fast (scratch run with ideal phases).
+
+## 2 Crowbar current in the decision detectors
+
+The level detectors that set the output latch drew tens of microamperes while the gain-stage outputs rested near mid
+supply, because their inverters sat at their switching point outside the latch phase. Each detector is now gated by
+LATCH, precharged high or discharged outside the latch phase, so it conducts only while the latch regenerates.
+
+## 3 Top plates drifting in the offset bench
+
+The first comparator_offset bench held the top plates at VCM through 10 MOhm. After nine full-scale steps the plates
+had drifted by about 4.5 mV each, so the printed threshold moved with the history by several mV. The cause was the
+bench, not the comparator: 10 MOhm with 6.5 pF is 65 us, and a plate 0.39 V away from VCM for 0.8 us moves by 5 mV. A
+1 TOhm hold then left the plates at the mercy of junction leakage in the operating point (0.79 V instead of 0.55 V).
+The bench now samples the plates from a 0.55 V source through 200 Ohm and a transmission gate driven by TRK, as the
+converter does, and the history memory at tt dropped to about 0.2 mV.
+
+## 4 Search state lost between transient runs
+
+The offset search kept its bracket in ngspice vectors. Each tran run makes a new plot, and the vectors of the old plot
+were no longer in scope, so the second run's comparisons failed. The search now keeps its state in control-language
+variables, which outlive plots.
+
+## 5 Noise integrated as a power
+
+comparator_noise first printed 3.9 mV at tt. ngspice gives onoise_total in V rms, and the bench took its square root
+again. With that fixed the tt figure is 0.15 mV.
+
+## 6 Gain-stage input pulled off by gate leakage in the noise bench
+
+In the preamplification state the gain-stage inputs float, and the noise bench held them at their autozero level
+through 1 TOhm. About 0.7 pA of gate and junction leakage moved them by 0.7 V, the gain stage saturated and its gain
+fell to 14. The hold is now 1 GOhm, whose noise lies below a few kHz, and the noise is integrated from 10 kHz.
+
+## 7 Phase generator could not tell idle from the end of sampling
+
+With SAMPLE ending at the falling edge of clock 1 and CONV starting at the rising edge of clock 2, the half clock
+between them looked like idle to phase_gen, which would have closed the feedback switches again. CONV now rises
+together with the fall of SAMPLE, at the falling edge of clock 1.
