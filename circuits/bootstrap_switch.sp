@@ -1,28 +1,75 @@
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * bootstrap_switch.sp   bootstrapped NMOS sampling switch
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 .subckt bootstrap_switch IN OUT EN EN_B VDD VSS
 
-* main switch
-Xswitch    IN           gate        OUT          VSS          sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* ============================================================================
+* Switch and boost capacitor
+* ============================================================================
 
-* boost capacitor
-Xboost     boost_top    boost_bottom                          cap_cmim     w=12u  l=12u
+* W for Ron < 1 kOhm at slow with margin for the 0.95 V input
+XSWITCH   IN       GATE     OUT      VSS   sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* charge phase
-Xcharge    boost_top    gate        VDD          boost_top    sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-Xbottom    boost_bottom EN_B        VSS          VSS          sg13_lv_nmos w=4u    l=0.13u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* about ten times the gate node capacitance
+XBOOST    TOP      BOTTOM   cap_cmim w=15u l=15u
 
-* boost phase
-Xpass      gate         pass_gate   boost_top    boost_top    sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-Xinput     IN           gate        boost_bottom VSS          sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-Xstart     pass_gate    EN          boost_bottom VSS          sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
-Xfollow    pass_gate    gate        boost_bottom VSS          sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
-Xrelease   pass_gate    EN          VDD          VDD          sg13_lv_pmos w=0.5u  l=0.13u  ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* ============================================================================
+* Boost
+* ============================================================================
 
-* gate pull-down through cascode
-Xcascode   gate         VDD         cascode      VSS          sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-Xpulldown  cascode      EN_B        boost_bottom VSS          sg13_lv_nmos w=1u    l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* recharge in hold, n-well on the boosted node
+XCHARGE   TOP      GATE     VDD      TOP   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XBOTTOM   BOTTOM   HOLD     VSS      VSS   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* small, because it draws on IN while BOTTOM falls at turn-off
+XINPUT    IN       GATE     BOTTOM   VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+XPASS     GATE     PASS     TOP      TOP   sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XSTART    PASS     EN       BOTTOM   VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+* weak, so that the release below wins at once when BOTTOM is low
+XFOLLOW   PASS     GATE     BOTTOM   VSS   sg13_lv_nmos w=0.3u l=2u    as=0.10p ad=0.10p ps=1.28u  pd=1.28u
+
+* PASS is released only once BOTTOM has fallen below VDD - |Vtp|, so at a
+* high input GATE follows BOTTOM down through XPASS and never leads it by
+* more than the boost voltage. XTRACK keeps PASS on BOTTOM against the EN edges.
+XRELEASE1 PASS     EN       RELEASE  VDD   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XRELEASE2 RELEASE  BOTTOM   VDD      VDD   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XTRACK    PASS     BOTTOM   cap_cmim w=4u l=4u
+
+* ============================================================================
+* Gate pull-down through a cascode
+* ============================================================================
+
+* CASCODE sits at VDD in track and is pulled to BOTTOM, not VSS, once PASS
+* has turned XPASS off. The cascode then never sees more than the boost
+* voltage, and the pull-down cannot discharge the boost capacitor.
+XCASCODE  GATE     VDD      CASCODE  VSS   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPULLDOWN CASCODE  PASS     BOTTOM   VSS   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPULLUP   CASCODE  EN_B     VDD      VDD   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+* holds CASCODE while it floats between the EN_B edge and PASS rising
+XSTEADY   CASCODE  VSS      cap_cmim w=4u l=4u
+
+* ============================================================================
+* Hold timing
+* ============================================================================
+
+* HOLD falls slowly at turn-on, so BOTTOM stays grounded while GATE charges
+* from the boost capacitor, and rises at once at turn-off. XDELAY also damps
+* the coupling from the EN and BOTTOM edges.
+XHOLDP    HOLD     EN       VDD      VDD   sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+XHOLDN    HOLD     EN       VSS      VSS   sg13_lv_nmos w=0.6u l=1u    as=0.20p ad=0.20p ps=1.88u  pd=1.88u
+XDELAY    HOLD     VSS      cap_cmim w=8u l=8u
+
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+
+CWGATE    GATE     VSS      3f
+CWTOP     TOP      VSS      2f
+CWBOTTOM  BOTTOM   VSS      3f
+CWPASS    PASS     VSS      1f
 
 .ends bootstrap_switch

@@ -1,0 +1,143 @@
+* converter: eight DC inputs, each converted 1 us after power-down release
+
+* ============================================================================
+* Include
+* ============================================================================
+
+.include circuits/sar_adc.sp
+.include circuits/sar_logic.sp
+
+* ============================================================================
+* Parameters
+* ============================================================================
+
+* clock and frame
+.param tck    = 83.333n
+.param tslot  = {33*tck}
+
+* power-down, then START 1 us after release
+.param tpd    = {2*tck}
+.param tpdlen = {6*tck}
+.param twake  = {12*tck}
+.param tstlen = {2*tck}
+
+* input k of 8
+.param vcm    = 0.55
+.func vin(k) {-0.76 + k*0.2171}
+
+* ============================================================================
+* Sources
+* ============================================================================
+
+VDD      vdd    0  {vdd}
+VSS      vss    0  0
+VDVDD    dvdd   0  {dvdd}
+VDVSS    dvss   0  0
+
+* bias current from a PMOS source at VDD
+IREF     iref   0  10u
+XSRC1    iref   iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSRC2    ibias  iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* references and common mode
+VREFP    refps  0  0.8
+RREFP    refps  refp 50
+VREFN    refns  0  0
+RREFN    refns  refn 50
+VCMS     vcms   0  {vcm}
+RCM      vcms   vcm  1k
+
+* clock, and reset released before the first slot
+VCLK     clks   0  PULSE(0 {dvdd} {tck/2} 1n 1n {tck/2-1n} {tck})
+RCLK     clks   clk  50
+VRST     rsts   0  PWL(0 0 {tck} 0 {tck+1n} {dvdd})
+RRST     rsts   rst_n 200
+
+* input, stepped at the start of each slot while the macro sleeps
+VINP     vinps  0  PWL(0 {vcm+vin(0)/2}
++  {1*tslot} {vcm+vin(0)/2} {1*tslot+1n} {vcm+vin(1)/2}
++  {2*tslot} {vcm+vin(1)/2} {2*tslot+1n} {vcm+vin(2)/2}
++  {3*tslot} {vcm+vin(2)/2} {3*tslot+1n} {vcm+vin(3)/2}
++  {4*tslot} {vcm+vin(3)/2} {4*tslot+1n} {vcm+vin(4)/2}
++  {5*tslot} {vcm+vin(4)/2} {5*tslot+1n} {vcm+vin(5)/2}
++  {6*tslot} {vcm+vin(5)/2} {6*tslot+1n} {vcm+vin(6)/2}
++  {7*tslot} {vcm+vin(6)/2} {7*tslot+1n} {vcm+vin(7)/2})
+VINN     vinns  0  PWL(0 {vcm-vin(0)/2}
++  {1*tslot} {vcm-vin(0)/2} {1*tslot+1n} {vcm-vin(1)/2}
++  {2*tslot} {vcm-vin(1)/2} {2*tslot+1n} {vcm-vin(2)/2}
++  {3*tslot} {vcm-vin(2)/2} {3*tslot+1n} {vcm-vin(3)/2}
++  {4*tslot} {vcm-vin(3)/2} {4*tslot+1n} {vcm-vin(4)/2}
++  {5*tslot} {vcm-vin(4)/2} {5*tslot+1n} {vcm-vin(5)/2}
++  {6*tslot} {vcm-vin(5)/2} {6*tslot+1n} {vcm-vin(6)/2}
++  {7*tslot} {vcm-vin(6)/2} {7*tslot+1n} {vcm-vin(7)/2})
+RINP     vinps  vinp 200
+RINN     vinns  vinn 200
+
+* power-down and START in every slot, both changing at falling clock edges
+VPD      pds    0  PULSE(0 {dvdd} {tpd} 1n 1n {tpdlen} {tslot})
+RPD      pds    pd   200
+VSTART   starts 0  PULSE(0 {dvdd} {tpd+tpdlen+twake} 1n 1n {tstlen} {tslot})
+RSTART   starts start 200
+
+* tester mode off
+VTEST    tlow   0  0
+
+* ============================================================================
+* DUT
+* ============================================================================
+
+XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
++        tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
++        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
++        vdd vss dvdd dvss sar_adc
+
+* output loads
+CD9      d9     0  10f
+CD8      d8     0  10f
+CD7      d7     0  10f
+CD6      d6     0  10f
+CD5      d5     0  10f
+CD4      d4     0  10f
+CD3      d3     0  10f
+CD2      d2     0  10f
+CD1      d1     0  10f
+CD0      d0     0  10f
+CDONE    done   0  10f
+CCMP     cmp_out 0 10f
+
+* ============================================================================
+* Control
+* ============================================================================
+
+.control
+set num_threads=1
+save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
+tran 0.5n 22.1u
+
+meas tran vsup find v(dvdd) at=10n
+let vh = 0.5*vsup
+shell rm -f codes.txt
+
+* each DONE, then DOUT half a clock later
+let k = 0
+while k < 8
+  let n = k + 1
+  meas tran tdone when v(done)=$&vh rise=$&n
+  let tread = tdone + 40e-9
+  let code = 0
+  let weight = 512
+  foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+    meas tran level find v($bit) at=$&tread
+    if level > vh
+      let code = code + weight
+    end
+    let weight = weight/2
+  end
+  let vin = -0.76 + k*0.2171
+  echo "$&vin $&code" >> codes.txt
+  echo "input $&vin V: code $&code"
+  let k = k + 1
+end
+.endc
+
+.end

@@ -1,0 +1,85 @@
+* power: three back-to-back conversions after one settling conversion
+
+* ============================================================================
+* Include
+* ============================================================================
+
+.include circuits/sar_adc.sp
+.include circuits/sar_logic.sp
+
+* ============================================================================
+* Parameters
+* ============================================================================
+
+.param tck    = 83.333n
+.param vcm    = 0.55
+.param vin    = 0.3255
+
+* ============================================================================
+* Sources
+* ============================================================================
+
+* the macro's analog supply is measured apart from the bench's own
+VDDA     vdda   0  {vdd}
+VDDB     vddb   0  {vdd}
+VSS      vss    0  0
+VDVDD    dvdd   0  {dvdd}
+VDVSS    dvss   0  0
+
+IREF     iref   0  10u
+XSRC1    iref   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSRC2    isrc   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+VIBIAS   isrc   ibias 0
+
+VREFP    refps  0  0.8
+RREFP    refps  refp 50
+VREFN    refns  0  0
+RREFN    refns  refn 50
+VCMS     vcms   0  {vcm}
+RCM      vcms   vcm  1k
+
+VINP     vinps  0  {vcm+vin/2}
+VINN     vinns  0  {vcm-vin/2}
+RINP     vinps  vinp 200
+RINN     vinns  vinn 200
+
+* START high from the second clock, conversions back to back
+VCLK     clks   0  PULSE(0 {dvdd} {tck/2} 1n 1n {tck/2-1n} {tck})
+RCLK     clks   clk  50
+VRST     rsts   0  PWL(0 0 {tck} 0 {tck+1n} {dvdd})
+RRST     rsts   rst_n 200
+VPD      pds    0  0
+RPD      pds    pd   200
+VSTART   starts 0  PWL(0 0 {2*tck} 0 {2*tck+1n} {dvdd})
+RSTART   starts start 200
+VTEST    tlow   0  0
+
+* ============================================================================
+* DUT
+* ============================================================================
+
+XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
++        tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
++        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
++        vdda vss dvdd dvss sar_adc
+
+* ============================================================================
+* Control
+* ============================================================================
+
+.control
+set num_threads=1
+save i(vdda) i(vrefp) i(vibias) v(done)
+tran 0.5n 4.6u
+
+* frames start at 2.5, 14.5, 26.5 and 38.5 clocks; the last three count
+let t1 = 14.5*83.333e-9
+let t2 = 50.5*83.333e-9
+meas tran ivdd  avg i(vdda)   from=$&t1 to=$&t2
+meas tran iref  avg i(vrefp)  from=$&t1 to=$&t2
+meas tran ipin  avg i(vibias) from=$&t1 to=$&t2
+let analog_uw = 1e6*(abs(ivdd)*v(vdda)[0] + abs(iref)*0.8 + abs(ipin)*v(vddb)[0])
+echo "analog_uw = $&analog_uw"
+.endc
+
+.end

@@ -1,0 +1,90 @@
+* powerdown: analog supply, reference and bias-pin current while asleep
+
+* ============================================================================
+* Include
+* ============================================================================
+
+.include circuits/sar_adc.sp
+.include circuits/sar_logic.sp
+
+* ============================================================================
+* Parameters
+* ============================================================================
+
+.param tck    = 83.333n
+.param vcm    = 0.55
+
+* ============================================================================
+* Sources
+* ============================================================================
+
+* the macro's analog supply is measured apart from the bench's own
+VDDA     vdda   0  {vdd}
+VDDB     vddb   0  {vdd}
+VSS      vss    0  0
+VDVDD    dvdd   0  {dvdd}
+VDVSS    dvss   0  0
+
+* bias current from a PMOS source at VDD, its output current measured
+IREF     iref   0  10u
+XSRC1    iref   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSRC2    isrc   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+VIBIAS   isrc   ibias 0
+
+VREFP    refps  0  0.8
+RREFP    refps  refp 50
+VREFN    refns  0  0
+RREFN    refns  refn 50
+VCMS     vcms   0  {vcm}
+RCM      vcms   vcm  1k
+
+* full-scale input, so that no switch rests at zero bias
+VINP     vinps  0  {vcm+0.38}
+VINN     vinns  0  {vcm-0.38}
+RINP     vinps  vinp 200
+RINN     vinns  vinn 200
+
+* clock running, reset released, PD high throughout
+VCLK     clks   0  PULSE(0 {dvdd} {tck/2} 1n 1n {tck/2-1n} {tck})
+RCLK     clks   clk  50
+VRST     rsts   0  PWL(0 0 {tck} 0 {tck+1n} {dvdd})
+RRST     rsts   rst_n 200
+VPD      pds    0  {dvdd}
+RPD      pds    pd   200
+VSTART   starts 0  0
+RSTART   starts start 200
+VTEST    tlow   0  0
+
+* ============================================================================
+* DUT
+* ============================================================================
+
+XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
++        tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
++        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
++        vdda vss dvdd dvss sar_adc
+
+* ============================================================================
+* Control
+* ============================================================================
+
+.control
+set num_threads=1
+save i(vdda) i(vrefp) i(vibias)
+tran 0.5n 1u
+
+* last half microsecond, after the start-up edges
+meas tran ivdd  avg i(vdda)   from=0.5u to=1u
+meas tran iref  avg i(vrefp)  from=0.5u to=1u
+meas tran ipin  avg i(vibias) from=0.5u to=1u
+let idd_ua = 1e6*(abs(ivdd) + abs(iref) + abs(ipin))
+let vdd_na = 1e9*abs(ivdd)
+let ref_na = 1e9*abs(iref)
+let pin_na = 1e9*abs(ipin)
+echo "vdd_na = $&vdd_na"
+echo "ref_na = $&ref_na"
+echo "pin_na = $&pin_na"
+echo "idd_ua = $&idd_ua"
+.endc
+
+.end

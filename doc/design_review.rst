@@ -1,0 +1,106 @@
+==========================================
+SAR ADC macro: design review findings
+==========================================
+
+1 Scope
+=======
+
+The converter plan was reviewed before design work, with concrete cases worked by hand through headroom, range,
+stability, logic sequences and CPU time. A second reading of the plan added five cases on the phase order, tester
+mode, power-down and the offset measurement. Each finding is kept below with the case that fails, its severity, the
+fix and the run that covers it. A row marked pending names the part that is not built yet.
+
+2 Findings
+==========
+
+The table below lists every finding of both readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After a full-scale residue the preamplifier keeps about 1.3 mV of the old sign at the next latch edge, so
+       -0.4 mV after +FS decides high.
+     - high
+     - The preamplifier outputs and the gain-stage outputs are shorted for the first 8 ns of every bit cycle.
+     - comparator_resolve, which steps from each full-scale sign to the opposite 0.4 mV at the rising edge.
+   * - R2
+     - In power-down the bench's IBIAS source still sinks 10 uA, phase_gen keeps switching and grounded
+       long-channel tails leak.
+     - high
+     - The bias cell opens its IBIAS pin and pulls the mirror gates to the rails, every tail has a minimum-length
+       series switch, phase_gen gates the clock with PD.
+     - powerdown at fast, and the converter's wake-up 1 us after release.
+   * - R3
+     - At slow a mid-rail transmission gate of short devices is nearly off, and the isolation switch adds a 17 ns
+       pole in series with the DAC.
+     - high
+     - Isolation switches with 0.3 um NMOS and 0.5 um PMOS, for a pole below 1.5 ns at slow.
+     - comparator_resolve at slow, which starts at the DAC step; the converter at slow (outside CI).
+   * - R4
+     - With TEST_CODE held through sampling, a top-plate-sampled DAC compares the input with zero change of code.
+     - medium
+     - Tester mode keeps the frame, with mid-code while sampling and TEST_CODE in clocks 2 to 11.
+     - Logic co-simulation; the tester bench on transistors is pending.
+   * - R5
+     - The decision collapses about 0.3 ns after the rising edge, racing the logic's capture.
+     - medium
+     - An SR latch in comparator_core holds DEC from resolution until the next latch phase.
+     - The converter; DEC constrained in the flow script is pending.
+   * - R6
+     - The open feedback switch leaks from a gain-stage output at a rail and charges Cof with the decision's sign.
+     - medium
+     - T-switches with the middle node at VCM, and three histories in the offset bench.
+     - comparator_offset at fast.
+   * - R7
+     - The preamplifier gain falls from 8 at typical to about 4 at fast, which doubles the later stages' share of
+       offset and noise.
+     - medium
+     - Each comparator budget is stated at its worst corner, and the gain is printed.
+     - comparator_noise, which prints preamp_gain at every corner.
+   * - R8
+     - The boosted gate of the sampling switch reaches about 2.1 V at fast, over the breakdown of a pull-down
+       device.
+     - medium
+     - Pull-down through a cascode with its gate at VDD, and the charging PMOS's well on the boosted node.
+     - bootstrap_switch, with the project row on the largest terminal voltage.
+   * - R9
+     - Ten bisection steps of 1 us for each of 60 offset samples take most of the CI time.
+     - medium
+     - The threshold is interpolated from the gain-stage output and then bracketed by real decisions.
+     - CPU time of each bench, recorded in the README.
+   * - C1
+     - The equalizer of clock 2 starting while the feedback switches are still closed erases the stored
+       preamplifier offset.
+     - high
+     - Sampling ends at the falling edge of clock 1, so the feedback switches open half a clock before the first
+       equalizing pulse. phase_gen never raises EQ while AZ is high.
+     - comparator_offset, driven through phase_gen with SAMPLE delayed as the logic delays it.
+   * - C2
+     - TEST_CODE applied at the rising edge of clock 2 moves the DAC while the top plates still track the input.
+     - medium
+     - The same early end of sampling, so every switch step is done before clock 2.
+     - Pending: the tester bench at +0.4 V and -0.4 V at every corner.
+   * - C3
+     - Power-down during a conversion resumes or finishes it and gives a false DONE.
+     - medium
+     - PD aborts the frame, keeps DOUT and gives no DONE.
+     - Pending: PD in each of the twelve clocks in the logic bench.
+   * - C4
+     - Idling in the sampling state leaves the bootstrap capacitor to droop, and the first code of a burst is wrong.
+     - medium
+     - SAMPLE is low in idle, so the boost capacitors recharge, and rises afresh at clock 0.
+     - Pending: the logic bench; the bootstrap bench holds EN low before tracking.
+   * - C5
+     - A threshold interpolated before regeneration misses the latch's own offset, and one confirming decision
+       cannot see it.
+     - medium
+     - The bench brackets the threshold with real decisions on both sides, widening until they differ, and prints
+       the bound farthest from zero.
+     - comparator_offset.

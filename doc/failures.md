@@ -46,3 +46,17 @@ fell to 14. The hold is now 1 GOhm, whose noise lies below a few kHz, and the no
 With SAMPLE ending at the falling edge of clock 1 and CONV starting at the rising edge of clock 2, the half clock
 between them looked like idle to phase_gen, which would have closed the feedback switches again. CONV now rises
 together with the fall of SAMPLE, at the falling edge of clock 1.
+
+## 8 Offset history memory at fast
+
+comparator_offset at fast (scratch run with stand-in phases, no mismatch) first gave thresholds of +6.5 mV after nine
++FS decisions and -6.6 mV after nine -FS decisions. Two leaks followed the residue's sign. A saturated preamplifier
+pulled one gain-stage input to about 0 V, so the open NMOS of its feedback T-switch conducted 5 nA from VCM into Cof.
+And the isolation NMOS, with its gate at VDD and a top plate at 0.16 V, tunnelled about 6 nA into that plate.
+
+Attempt 1 added an NMOS diode pair across the preamplifier outputs, which keeps the gain-stage inputs above 0.15 V, and
+cut the isolation NMOS from 4u/0.5u to 1.2u/0.3u. The memory at fast fell to +0.47 mV and -0.54 mV (printed bound
+-0.64 mV), and to 0.05 mV at tt. The remaining part is mostly the isolation gate leak (0.31 mV at the top plates).
+Because the printed bound takes the sign of the worse history, a memory of this size still spreads the 20-seed
+figure by about its own amount, so the row at fast is expected to miss until the leak is symmetric. A boosted
+isolation gate, whose gate-source voltage and leak are then equal on both plates, is the next attempt.
