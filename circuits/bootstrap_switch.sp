@@ -22,8 +22,11 @@ XBOOST    TOP      BOTTOM   cap_cmim w=15u l=15u
 XCHARGE   TOP      GATE     VDD      TOP   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XBOTTOM   BOTTOM   HOLD     VSS      VSS   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
-* small, because it draws on IN while BOTTOM falls at turn-off
-XINPUT    IN       GATE     BOTTOM   VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* Long and narrow, because GATE stays boosted for about 1 ns after BOTTOM
+* falls at turn-off, and meanwhile this device drains IN and, through the
+* still open switch, the top plate. At 0.5u/0.13u that took 1.6 to 4.4 mV
+* from the plate, varying with the input; at 0.3u/2u it is 1.2 to 1.4 mV.
+XINPUT    IN       GATE     BOTTOM   VSS   sg13_lv_nmos w=0.3u l=2u    as=0.10p ad=0.10p ps=1.28u  pd=1.28u
 
 XPASS     GATE     PASS     TOP      TOP   sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XSTART    PASS     EN       BOTTOM   VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
