@@ -40,10 +40,12 @@ RCM      vcms   vcm  1k
 VCLK     clks   0  PULSE(0 {vdd} {tstart} 1n 1n {tck/2-1n} {tck})
 RCLK     clks   clk  50
 
-* SAMPLE and CONV as the logic gives them, one clock-to-output delay late
+* SAMPLE and CONV as the logic gives them, one clock-to-output delay late:
+* SAMPLE from clock 0 to the falling edge of clock 1, CONV from clock 2 to
+* clock 12
 VSAMPLE  samples 0  PWL(0 0 {tstart+tlog} 0 {tstart+tlog+0.2n} {vdd}
 +                      {tstart+1.5*tck+tlog} {vdd} {tstart+1.5*tck+tlog+0.2n} 0)
-VCONV    convs  0  PWL(0 0 {tstart+1.5*tck+tlog} 0 {tstart+1.5*tck+tlog+0.2n} {vdd}
+VCONV    convs  0  PWL(0 0 {tstart+2*tck+tlog} 0 {tstart+2*tck+tlog+0.2n} {vdd}
 +                      {tstart+12*tck+tlog} {vdd} {tstart+12*tck+tlog+0.2n} 0)
 VPD      pds    0  0
 RSAMPLE  samples sample 200

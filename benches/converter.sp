@@ -105,6 +105,14 @@ CD0      d0     0  10f
 CDONE    done   0  10f
 CCMP     cmp_out 0 10f
 
+* The d_cosim bridges make XSPICE force trtol=1, which stalls the steps at
+* each logic edge; xtrtol gives the usual 7 back. A plain operating point
+* does not converge with the logic held in reset, so the run starts from
+* zero (uic) and settles while reset is held in the first clock. rshunt
+* gives each floating MIM node of the array a path to ground for the
+* matrix.
+.option xtrtol=7 rshunt=1e12
+
 * ============================================================================
 * Control
 * ============================================================================
@@ -112,7 +120,7 @@ CCMP     cmp_out 0 10f
 .control
 set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
-tran 0.5n 22.1u
+tran 0.5n 22.1u uic
 
 meas tran vsup find v(dvdd) at=10n
 let vh = 0.5*vsup

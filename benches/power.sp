@@ -63,6 +63,14 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 +        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
 +        vdda vss dvdd dvss sar_adc
 
+* The d_cosim bridges make XSPICE force trtol=1, which stalls the steps at
+* each logic edge; xtrtol gives the usual 7 back. A plain operating point
+* does not converge with the logic held in reset, so the run starts from
+* zero (uic) and settles while reset is held in the first clock. rshunt
+* gives each floating MIM node of the array a path to ground for the
+* matrix.
+.option xtrtol=7 rshunt=1e12
+
 * ============================================================================
 * Control
 * ============================================================================
@@ -70,7 +78,7 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 .control
 set num_threads=1
 save i(vdda) i(vrefp) i(vibias) v(done)
-tran 0.5n 4.6u
+tran 0.5n 4.6u uic
 
 * frames start at 2.5, 14.5, 26.5 and 38.5 clocks; the last three count
 let t1 = 14.5*83.333e-9

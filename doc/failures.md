@@ -44,8 +44,9 @@ fell to 14. The hold is now 1 GOhm, whose noise lies below a few kHz, and the no
 ## 7 Phase generator could not tell idle from the end of sampling
 
 With SAMPLE ending at the falling edge of clock 1 and CONV starting at the rising edge of clock 2, the half clock
-between them looked like idle to phase_gen, which would have closed the feedback switches again. CONV now rises
-together with the fall of SAMPLE, at the falling edge of clock 1.
+between them looked like idle to phase_gen, which would have closed the feedback switches again. phase_gen now keeps
+a hold latch, set by SAMPLE and cleared by CONV or PD, so that the half clock reads as hold and only the end of CONV
+starts the next sampling phase.
 
 ## 8 Offset history memory at fast
 
@@ -60,3 +61,11 @@ cut the isolation NMOS from 4u/0.5u to 1.2u/0.3u. The memory at fast fell to +0.
 Because the printed bound takes the sign of the worse history, a memory of this size still spreads the 20-seed
 figure by about its own amount, so the row at fast is expected to miss until the leak is symmetric. A boosted
 isolation gate, whose gate-source voltage and leak are then equal on both plates, is the next attempt.
+
+## 9 Converter bowed by the sampling pedestal
+
+The first whole-converter run at tt (stand-in phase generator, scratch) gave codes 19, 159, 299, 441, 582, 724, 864 and
+1004, an S-shaped error of 1.14 LSB from the best-fit line. A two-switch scratch run traced it to the bootstrapped
+switch. At turn-off BOTTOM falls about 1 ns before GATE, so the input device, still boosted, drained up to 0.2 mA from
+IN, and the open switch passed part of it from the top plate. The loss was 1.6 to 4.4 mV with a hump in the middle of
+the range. The input device went from 0.5u/0.13u to 0.3u/2u, which cut the differential error to 0.17 mV.
