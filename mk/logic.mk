@@ -17,7 +17,7 @@ build/sar_logic.vvp: $(LOGIC_RTL)
 # ngspice lowercases sim_args and expands no variables in it, so the model
 # line carries the absolute path, which must then be lowercase.
 # The output delay is the clock-to-Q time of sg13g2_dfrbp_1 at typical.
-build/sar_logic_cosim.sp: build/sar_logic.vvp
+build/sar_logic_cosim.sp: build/sar_logic.vvp mk/logic.mk
 	@if echo '$(LOGIC_VVP)' | grep -q '[A-Z]'; then \
 	  echo "logic.mk: $(LOGIC_VVP) has capitals, which ngspice would lowercase" >&2; exit 1; fi
 	@printf '%s\n' \

@@ -62,6 +62,12 @@ Because the printed bound takes the sign of the worse history, a memory of this 
 figure by about its own amount, so the row at fast is expected to miss until the leak is symmetric. A boosted
 isolation gate, whose gate-source voltage and leak are then equal on both plates, is the next attempt.
 
+Attempt 2 cut the isolation NMOS further, to 0.5u/0.13u, to shrink its gate leak. In a 20-sample mismatch run at fast
+(signoff sim, comparator_offset, fast) the thresholds were still -0.5 mV to -0.93 mV and +0.52 mV to +0.80 mV, a
+3-sigma figure of about 2.1 mV from the 15 samples that had finished, and two samples stopped with a time step too
+small on the bias current node. The memory barely moved, so the isolation leak is not its main part, and the change
+was not kept. The row at fast stays pending.
+
 ## 9 Converter bowed by the sampling pedestal
 
 The first whole-converter run at tt (stand-in phase generator, scratch) gave codes 19, 159, 299, 441, 582, 724, 864 and
@@ -69,3 +75,22 @@ The first whole-converter run at tt (stand-in phase generator, scratch) gave cod
 switch. At turn-off BOTTOM falls about 1 ns before GATE, so the input device, still boosted, drained up to 0.2 mA from
 IN, and the open switch passed part of it from the top plate. The loss was 1.6 to 4.4 mV with a hump in the middle of
 the range. The input device went from 0.5u/0.13u to 0.3u/2u, which cut the differential error to 0.17 mV.
+
+## 10 Converter bench over its CPU budget
+
+The first converter run in signoff at tt stopped at its 20-minute time-out. A scratch run of the first of the eight
+slots (2.9 us, ngspice at tt) took 284 s of CPU. The cost is the PSP model: about 7 us per transistor per Newton
+iteration for some 470 transistors, against 0.35 us for each of the 2062 MIM capacitors, and about 62 000 iterations
+a slot, as every edge of a bit cycle pulls the step down to tens of picoseconds. A third of the transistors are the
+34 kit output drivers of the logic.
+
+Attempt 1 let the co-simulation bridges drive the macro directly, with 0.1 ns ramps, in place of the kit drivers,
+made DACN with a 30 ps digital inverter, capped the time step at 5 ns and integrated with the trapezoidal rule. The
+first slot then took 167 s. But all six whole runs of this netlist (trapezoidal or gear, a 0.5 ns or 5 ns step
+cap, trtol 1, 3 or 7) stopped with a time step too small, 0.3 to 0.5 ns into a rising clock edge, somewhere between
+1.6 us and 20.1 us; no node was named. A 45 s repeat of the stop at 1.6 us showed only the clock moving. The cause
+was not found, and the change was not kept.
+
+The bench keeps the kit drivers, gear and the default step. A whole run at tt (signoff sim, converter, tt) then
+finished in 20 minutes of one thread, with an error of 0.452 LSB from the best-fit line. That is above the
+architecture's 15 CPU minutes, so the time-out of the bench is 45 minutes, and the CPU budget stays unmet.
