@@ -29,10 +29,12 @@
 VDD      vdd    0  {vdd}
 VSS      vss    0  0
 
-* bias current from a PMOS source at VDD
-IREF     iref   0  10u
-XSRC1    iref   iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XSRC2    ibias  iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* bias current from the reference pin, with its compliance at VDD
+* A PMOS mirror here sent its diode node to NaN in the operating point of some
+* slow samples, so the source is a smooth behavioural one. It gives
+* 10 uA within 0.1% down to 0.2 V below VDD and lets the open pin of
+* power-down float to VDD.
+BREF     vdd    ibias  I = 10u*tanh(v(vdd,ibias)/0.05)
 
 VCMS     vcms   0  0.55
 RCM      vcms   vcm  1k
@@ -105,6 +107,10 @@ CDEC     dec    0  5f
 
 .control
 set num_threads=1
+
+* About one clock edge in a thousand stops ngspice with a time step too small.
+* A run that stops early is repeated with a smaller step cap, which takes
+* another path through the same edge.
 save v(xdut.yp) v(xdut.yn) v(dec) v(vdd)
 
 * latch edge of clock 11, and the decision read before the next rising edge
@@ -122,6 +128,12 @@ foreach h 1 2 3
   alterparam vtest = 0
   reset
   tran 0.5n 1.007u
+  if vecmax(time) < 1e-6
+    tran 0.5n 1.007u 0 0.45n
+  end
+  if vecmax(time) < 1e-6
+    tran 0.5n 1.007u 0 0.4n
+  end
   meas tran ypz find v(xdut.yp) at=$tlatch
   meas tran ynz find v(xdut.yn) at=$tlatch
   meas tran dz  find v(dec) at=$tread
@@ -139,6 +151,12 @@ foreach h 1 2 3
     alterparam vtest = 0.5e-3
     reset
     tran 0.5n 1.007u
+    if vecmax(time) < 1e-6
+      tran 0.5n 1.007u 0 0.45n
+    end
+    if vecmax(time) < 1e-6
+      tran 0.5n 1.007u 0 0.4n
+    end
     meas tran ypg find v(xdut.yp) at=$tlatch
     meas tran yng find v(xdut.yn) at=$tlatch
     let slope = (ypg - yng - $dyz)/0.5e-3
@@ -166,6 +184,12 @@ foreach h 1 2 3
     alterparam vtest = $vb
     reset
     tran 0.5n 1.007u
+    if vecmax(time) < 1e-6
+      tran 0.5n 1.007u 0 0.45n
+    end
+    if vecmax(time) < 1e-6
+      tran 0.5n 1.007u 0 0.4n
+    end
     meas tran db find v(dec) at=$tread
     meas tran vsup find v(vdd) at=1n
     let hb = 0
@@ -189,8 +213,44 @@ foreach h 1 2 3
     end
   end
 
-  * the bracket is zero and vb, so vb is the bound farthest from zero
-  echo "history $h: estimate $vest V, decisions differ between 0 and $vb V"
+  * halve a wide bracket, left by a gain stage saturated at zero input
+  set near = 0
+  set halvings = 0
+  let width = abs($vb)
+  while width > 2*$step
+    let vmid = ($near + $vb)/2
+    set vmid = "$&vmid"
+    alterparam vtest = $vmid
+    reset
+    tran 0.5n 1.007u
+    if vecmax(time) < 1e-6
+      tran 0.5n 1.007u 0 0.45n
+    end
+    if vecmax(time) < 1e-6
+      tran 0.5n 1.007u 0 0.4n
+    end
+    meas tran dm find v(dec) at=$tread
+    meas tran vsup find v(vdd) at=1n
+    let hm = 0
+    if dm > 0.5*vsup
+      let hm = 1
+    end
+    if hm = $hz
+      set near = "$vmid"
+    else
+      set vb = "$vmid"
+    end
+    let width = abs($vb - $near)
+    let halvings = $halvings + 1
+    set halvings = "$&halvings"
+    if $halvings > 11
+      echo "history $h: bracket still wider than 0.2 mV after twelve halvings"
+      quit 1
+    end
+  end
+
+  * vb is the bound of the bracket farthest from zero
+  echo "history $h: estimate $vest V, decisions differ between $near and $vb V"
   let bound = $vb
   if abs(bound) > abs($worst)
     set worst = "$vb"

@@ -89,6 +89,19 @@ let at = msb_on - 2n
 meas tran top_low find v(top) at=$&at
 let msb_step_mv = 1000 * (top_high - top_low)
 
+* slowest of the four edges
+let tau_ns = tau_msb_rise_ns
+if tau_msb_fall_ns > tau_ns
+  let tau_ns = tau_msb_fall_ns
+end
+if tau_lsb_rise_ns > tau_ns
+  let tau_ns = tau_lsb_rise_ns
+end
+if tau_lsb_fall_ns > tau_ns
+  let tau_ns = tau_lsb_fall_ns
+end
+
+echo "tau_ns = $&tau_ns"
 echo "tau_msb_rise_ns = $&tau_msb_rise_ns"
 echo "tau_msb_fall_ns = $&tau_msb_fall_ns"
 echo "tau_lsb_rise_ns = $&tau_lsb_rise_ns"

@@ -24,7 +24,69 @@ bench current. The SAR control is SystemVerilog, co-simulated in ngspice through
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the schematic, with estimated wire loads, and none from an extracted layout. Unless a
+row says otherwise, they were printed by `signoff run signoff/adc.toml` on 2026-12-25 at commit 1a4fb59. Each
+figure is the worst of the corners that the row is judged at (tt, slow and fast unless noted).
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| comparator_offset (3 sigma of 20 samples) | within ±1.0 mV | ±0.59 mV at tt, several mV at slow | tt, slow, fast | open |
+| comparator_resolve | ≤ 41.7 ns | 1.85 ns | slow | met |
+| comparator_noise | ≤ 0.3 mV | 0.237 mV | fast | met |
+| comparator_loop | ≥ 60 deg | 68.3 deg | slow | met |
+| converter_inl_tt | ≤ 1.0 LSB | 0.452 LSB | tt | met |
+| converter_inl | ≤ 2.0 LSB | 0.452 LSB at tt, 0.310 LSB at slow | tt, slow | open, no figure at fast |
+| power | ≤ 300 uW | not measured | tt | open |
+| powerdown_current | ≤ 5 uA | 0.689 uA | fast | met |
+| bootstrap_ron (project) | ≤ 1000 ohm | 236 ohm | slow | met |
+| bootstrap_stress (project) | ≥ 0 mV | -66.4 mV | slow | open |
+| dac_driver_tau (project, signoff sim) | ≤ 2 ns | 0.906 ns | slow | met |
+| phase_gen_order (project) | ≥ 1 ns | 1.73 ns | fast | met |
+| phase_gen_eq_width (project) | ≥ 3 ns | 5.15 ns | fast | met |
+| phase_gen_eq_latch_gap (project) | ≥ 0.3 ns | 0.86 ns | fast | met |
+| phase_gen_pd_toggles (project) | 0 | 0 | all | met |
+
+The comparator_offset bench was changed after that run (Design failures, sections 11 to 13), and its figures come
+from `signoff sim signoff/adc.toml comparator_offset` on the same day. At tt the 20 samples lie between -0.30 mV and
++0.39 mV, a 3-sigma spread of ±0.59 mV, which meets the limit. At slow the run was stopped after its first three
+samples, which gave +1.39 mV, +3.98 mV and -3.96 mV, so the offset storage leaves several millivolts at 1.08 V and
+-40 C. At fast, the bench before the change gave a 3-sigma spread of -2.45 mV to +1.98 mV in the sign-off run.
+
+The converter bench converts eight DC inputs, each 1 us after power-down release. Its codes are listed below. At
+fast, ngspice stopped with a time step too small 0.3 ns into a rising clock edge during the fourth conversion, so
+that corner has no figure.
+
+| Input (V) | Code at tt | Code at slow | Code at fast |
+|---|---|---|---|
+| -0.7600 | 19 | 20 | 19 |
+| -0.5429 | 160 | 160 | 160 |
+| -0.3258 | 300 | 301 | 300 |
+| -0.1087 | 441 | 441 | none |
+| 0.1084 | 582 | 582 | none |
+| 0.3255 | 722 | 722 | none |
+| 0.5426 | 863 | 863 | none |
+| 0.7597 | 1003 | 1003 | none |
+
+Every bench runs ngspice on one thread. The CPU time of each, taken from the same runs, is given below. The converter
+needs about 20 minutes a corner, above the 15 CPU minutes that the architecture allows it, and the whole sign-off
+run took 50 minutes on 8 cores.
+
+| Bench | CPU minutes at tt | at slow | at fast |
+|---|---|---|---|
+| comparator_offset (20 samples, changed bench) | 88.6 | about 10 a sample | not run |
+| comparator_resolve | 0.3 | 0.3 | 0.3 |
+| comparator_noise, comparator_loop | below 0.1 | below 0.1 | below 0.1 |
+| converter | 20.3 | 19.8 | 7.9, stopped |
+| powerdown | | | 0.3 |
+| power | 2.5 | | |
+| bootstrap_switch | 0.2 | 0.2 | 0.2 |
+| phase_gen | 0.4 | 0.4 | 0.4 |
+| dac_driver (signoff sim) | 0.1 | | |
+
+The following parts of the specification are not built or not checked yet, and stand in signoff/pending with
+their reasons: the drawn and extracted comparator core (so no figure above is extracted), the real-number model
+and its SNDR, SFDR and agreement rows, the logic's self-checking bench and reset test, its OpenROAD flow, the power
+row, the transistor run of tester mode, the planted faults and the datasheet.
 
 ## 3 Building and testing
 

@@ -86,11 +86,49 @@ a slot, as every edge of a bit cycle pulls the step down to tens of picoseconds.
 
 Attempt 1 let the co-simulation bridges drive the macro directly, with 0.1 ns ramps, in place of the kit drivers,
 made DACN with a 30 ps digital inverter, capped the time step at 5 ns and integrated with the trapezoidal rule. The
-first slot then took 167 s. But all six whole runs of this netlist (trapezoidal or gear, a 0.5 ns or 5 ns step
-cap, trtol 1, 3 or 7) stopped with a time step too small, 0.3 to 0.5 ns into a rising clock edge, somewhere between
-1.6 us and 20.1 us; no node was named. A 45 s repeat of the stop at 1.6 us showed only the clock moving. The cause
-was not found, and the change was not kept.
+first slot then took 167 s. But six of seven whole runs of this netlist (trapezoidal or gear, a 0.5 ns or 5 ns
+step cap, trtol 1, 3 or 7) stopped with a time step too small, 0.3 to 0.5 ns into a rising clock edge, somewhere
+between 1.6 us and 20.1 us, and no node was named. A 45 s repeat of the stop at 1.6 us showed only the clock moving.
+The one run that finished (gear, 5 ns cap, the trtol of 1 that XSPICE sets) gave the same codes in 24 minutes. The
+cause of the stops was not found, and the change was not kept.
 
 The bench keeps the kit drivers, gear and the default step. A whole run at tt (signoff sim, converter, tt) then
 finished in 20 minutes of one thread, with an error of 0.452 LSB from the best-fit line. That is above the
 architecture's 15 CPU minutes, so the time-out of the bench is 45 minutes, and the CPU budget stays unmet.
+
+## 11 Offset samples lost on the bias node
+
+In the first whole sign-off run, 7 of the 60 comparator_offset samples (three at tt, four at slow) gave no figure.
+ngspice stopped with a time step too small on the diode node of the bench's PMOS current mirror, either in the
+operating point, where that node went to NaN, or in the transient. A 1 pF capacitor and a starting guess on the node
+let the two tt samples that were tried finish, but another slow sample then stopped in the transient. The bench now
+takes its 10 uA from a smooth behavioural source with its compliance at VDD, and the runs that still stop are
+repeated (see entry 13). In the next run at tt (signoff sim, comparator_offset, tt) three samples stopped once or
+more and every one was repeated to a figure.
+
+## 12 Offset at slow far above its limit
+
+The same run printed -61.8 mV, +33.7 mV and -29.8 mV for three slow samples. At zero input the gain stage was
+saturated at the latch edge (YP 1.01 V, YN 0.08 V), so the interpolated threshold was meaningless and the bracket
+between zero and the first opposite decision was tens of millivolts wide. The bench now halves a bracket wider than
+0.2 mV with real decisions and prints its far bound. With that, the slow samples that finished in the next two runs
+(signoff sim, comparator_offset, slow, both stopped early) still lay between -4.0 mV and +4.2 mV, so the offset
+storage leaves several millivolts at slow (1.08 V, -40 C). The cause has not been analysed, and the row stays
+pending.
+
+## 13 Runs stopped at clock edges
+
+Whole runs stop now and then with a time step too small, always 0.3 to 0.5 ns into a 1 ns clock edge, as CLK nears
+mid-supply. The kit-driver converter netlist stopped so at fast, during the fourth conversion, after passing at tt
+and slow. In the offset bench the stops come in about one clock edge of a thousand, and ngspice names the bias pin.
+Short repeats of two stops (the converter at 1.6 us in a scratch variant, and offset sample 5 at tt on its first
+clock edge) showed nothing moving but CLK at the last accepted point. More Newton iterations and the other matrix
+solver failed at the same point. A decoupling capacitor on the bias lines or the pin, or an ideal resistor for the
+pin switch or for the delay resistors of phase_gen, let the edge pass. But where the step sequences were compared,
+such a change had already moved them long before the edge, and a sharper clock only moved the stop elsewhere. So no
+cause was found.
+
+The offset bench now repeats a run that stops early, with a smaller step cap, which takes another path through the
+same edge. The converter cannot do that inside one ngspice process. A second transient after a stopped one gave a
+logic state unlike that of a clean run, most likely because the co-simulated logic does not start again from time
+zero. Its row at fast stays pending.
