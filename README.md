@@ -30,7 +30,7 @@ figure is the worst of the corners that the row is judged at (tt, slow and fast 
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| comparator_offset (3 sigma of 20 samples) | within ±1.0 mV | ±0.59 mV at tt, several mV at slow | tt, slow, fast | open |
+| comparator_offset (3 sigma of 20 samples) | within ±1.0 mV | ±0.59 mV at tt, -14.7 to +16.1 mV at slow | tt, slow, fast | open |
 | comparator_resolve | ≤ 41.7 ns | 1.85 ns | slow | met |
 | comparator_noise | ≤ 0.3 mV | 0.237 mV | fast | met |
 | comparator_loop | ≥ 60 deg | 68.3 deg | slow | met |
@@ -50,7 +50,10 @@ The comparator_offset bench was changed after that run (Design failures, section
 from `signoff sim signoff/adc.toml comparator_offset` on the same day. At tt the 20 samples lie between -0.30 mV and
 +0.39 mV, a 3-sigma spread of ±0.59 mV, which meets the limit. At slow the run was stopped after its first three
 samples, which gave +1.39 mV, +3.98 mV and -3.96 mV, so the offset storage leaves several millivolts at 1.08 V and
--40 C. At fast, the bench before the change gave a 3-sigma spread of -2.45 mV to +1.98 mV in the sign-off run.
+-40 C. At fast, the bench before the change gave a 3-sigma spread of -2.45 mV to +1.98 mV in the sign-off run. In the
+final run of the changed bench (`.ci/run` on a clean clone at commit 97eb593) every one of the 60 samples printed a
+figure, and the 3-sigma spreads were -0.59 to +0.59 mV at tt, -14.7 to +16.1 mV at slow and -2.4 to +2.2 mV at fast.
+signoff counted six of those runs, which had stopped at a clock edge and been repeated, as giving no figure.
 
 The converter bench converts eight DC inputs, each 1 us after power-down release. Its codes are listed below. At
 fast, ngspice stopped with a time step too small 0.3 ns into a rising clock edge during the fourth conversion, so

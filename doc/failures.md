@@ -104,7 +104,8 @@ operating point, where that node went to NaN, or in the transient. A 1 pF capaci
 let the two tt samples that were tried finish, but another slow sample then stopped in the transient. The bench now
 takes its 10 uA from a smooth behavioural source with its compliance at VDD, and the runs that still stop are
 repeated (see entry 13). In the next run at tt (signoff sim, comparator_offset, tt) three samples stopped once or
-more and every one was repeated to a figure.
+more and every one was repeated to a figure. signoff still counts a run whose log shows a stop as giving no figure,
+so six of the 60 runs of the next sign-off run were counted so, and the row is open on that count too.
 
 ## 12 Offset at slow far above its limit
 
