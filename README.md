@@ -71,12 +71,12 @@ that corner has no figure.
 | 0.7597 | 1003 | 1003 | none |
 
 Every bench runs ngspice on one thread. The CPU time of each, taken from the same runs, is given below. The converter
-needs about 20 minutes a corner, above the 15 CPU minutes that the architecture allows it, and the whole sign-off
-run took 50 minutes on 8 cores.
+needs about 20 minutes a corner, above the 15 CPU minutes that the architecture allows it. The sign-off run at
+1a4fb59 took 50 minutes on 8 cores, and `.ci/run` at 97eb593, with the changed offset bench, took 77 minutes.
 
 | Bench | CPU minutes at tt | at slow | at fast |
 |---|---|---|---|
-| comparator_offset (20 samples, changed bench) | 88.6 | about 10 a sample | not run |
+| comparator_offset (20 samples, changed bench, signoff sim) | 88.6 | about 10 a sample | not timed |
 | comparator_resolve | 0.3 | 0.3 | 0.3 |
 | comparator_noise, comparator_loop | below 0.1 | below 0.1 | below 0.1 |
 | converter | 20.3 | 19.8 | 7.9, stopped |
