@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all circuits convert test unit signoff clean
+.PHONY: all circuits convert crossings test unit signoff clean
 
 all: circuits logic
 
@@ -27,6 +27,16 @@ circuits/cdac.sp: scripts/gen_cdac.py
 
 convert: all
 	$(SIGNOFF) sim signoff/adc.toml converter --corner tt
+
+# each block's shortest benches at the supply, temperature and passive
+# crossings that the sign-off corners leave out
+CROSSINGS       := ff_hot_low,ss_hot_low,ff_wcs,ss_bcs
+CROSSING_BENCHES := comparator_loop comparator_resolve comparator_noise phase_gen \
+                    bootstrap_switch dac_driver powerdown
+
+crossings: all
+	$(SIGNOFF) sim mk/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --out build/signoff/crossings
 
 # ============================================================================
 # Tests

@@ -25,10 +25,13 @@ RCM      vcms   vcm  1k
 
 * differential input on the P side, through the DAC's capacitance
 VIN      vinp   vcms DC 0 AC 1
+* The top plates float in a conversion. Here they are held through 1 GOhm,
+* because at ss and 105 C the isolation PMOS junctions leak about 0.4 pA,
+* which pulled a 1 TOhm hold up to 0.94 V and left the pair in triode.
 CTOPP    topp   vinp {ctop}
 CTOPN    topn   vcms {ctop}
-RTOPP    topp   vcms 1T
-RTOPN    topn   vcms 1T
+RTOPP    topp   vcms 1G
+RTOPN    topn   vcms 1G
 
 * phases, set to the autozero state first and then to preamplification
 VAZ      az      0  {vdd}
