@@ -133,3 +133,13 @@ The offset bench now repeats a run that stops early, with a smaller step cap, wh
 same edge. The converter cannot do that inside one ngspice process. A second transient after a stopped one gave a
 logic state unlike that of a clean run, most likely because the co-simulated logic does not start again from time
 zero. Its row at fast stays pending.
+
+## 14 Noise bench lost its preamplifier at ss, 105 C and 1.08 V
+
+The first run of the blocks' shortest benches beyond the sign-off corners (`make crossings` at commit 66e82ce)
+printed a noise of 3.68 mV and a preamplifier gain of 0.25 at ss, 1.08 V, 105 C with wcs passives. The operating
+point of the preamplification state showed both preamplifier inputs at 0.94 V and the tail node at 0.56 V, so the
+pair was in triode. The cause was the bench. It held the floating top plates at VCM through 1 TOhm, and about
+0.4 pA of junction leakage from the isolation PMOS pulled them 0.39 V up. The hold is now 1 GOhm, whose pole with
+the 6.5 pF plate lies far below the 10 kHz start of the integration. The same crossing then gave 0.216 mV, and the
+seven corners of `signoff sim mk/crossings.toml comparator_noise` (schematic) lay between 0.135 and 0.250 mV.
