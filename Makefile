@@ -4,11 +4,13 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all circuits convert test unit signoff clean
+.PHONY: all circuits layout plots convert test unit signoff clean
 
-all: circuits logic
+all: circuits logic layout
 
 include mk/logic.mk
 
@@ -20,6 +22,21 @@ circuits: circuits/cdac.sp
 
 circuits/cdac.sp: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py > $@
+
+# ============================================================================
+# Layout
+# ============================================================================
+
+layout: build/gds/comparator_core.gds
+
+build/gds/comparator_core.gds: scripts/draw_comparator.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=$@ -r scripts/draw_comparator.py
+
+# The picture is committed, so it is remade only on request.
+plots: build/gds/comparator_core.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd input=$< \
+	  -rd output=doc/comparator_core_layout.png -r scripts/plot_layout.py
 
 # ============================================================================
 # Runs

@@ -161,17 +161,4 @@ XDON     DEC  QB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2
 XPDP     PD_B PD   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPDN     PD_B PD   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-
-CWGP     GP   VSS  5f
-CWGN     GN   VSS  5f
-CWOP     OP1  VSS  3f
-CWON     ON1  VSS  3f
-CWXP     XP   VSS  2f
-CWXN     XN   VSS  2f
-CWYP     YP   VSS  2f
-CWYN     YN   VSS  2f
-
 .ends comparator_core
