@@ -105,7 +105,9 @@ DEVICES = {
     "XPDN":   ("nmos", "0.5u", "0.13u", 1, "PD_B", "PD",      "VSS"),
 }
 
-# name: (type, w, l, first terminal, second terminal)
+# name: (type, w, l, first terminal, second terminal); a resistor stands
+# upright with its first terminal at the top, and a capacitor's first
+# terminal is its top plate
 PASSIVES = {
     "XRL1":   ("rhigh", "0.5u", "19.5u", "VDD", "ON1"),
     "XRL2":   ("rhigh", "0.5u", "19.5u", "VDD", "OP1"),
@@ -117,32 +119,40 @@ PASSIVES = {
 # Floorplan
 # ============================================================================
 
-# Rows from the bottom up, each as (left, centre, right). The right side is
-# the mirror image of the left, so its devices must pair with equal sizes.
+# Rows from the bottom up, each as (left, centre, right), both halves listed
+# from the outer end inwards. The right half is the mirror image of the left,
+# so its devices must pair with equal sizes. The centre holds a device
+# centred on the axis, with others before and after it.
 # PTAP and NTAP are substrate and well ties.
 ROWS = [
-    (["PTAP", "XSHPN", "XISON", "XCLA", "DUMA", "XM1A", "XM2A"],
-     ["PTAP"],
-     ["PTAP", "XSHNN", "XISNN", "XCLB", "DUMB", "XM1B", "XM2B"]),
-    (["PTAP", "XFP3", "XFP1", "XFP2", "XM5", "XMLN1"],
-     ["XEQN", "XMT", "PTAP", "XMTS", "XMSA", "XRSN", "XMLNS"],
-     ["PTAP", "XFN3", "XFN1", "XFN2", "XM6", "XMLN2"]),
-    (["PTAP", "XHPN", "XHPF", "XIPN", "XLPN", "XLPR", "XS1N", "XS2N",
-      "XS3N", "XQ1N", "XQ2N"],
-     ["XPDN", "PTAP", "XDON"],
-     ["PTAP", "XHNN", "XHNF", "XINN", "XLNN", "XLNR", "XR1N", "XR2N",
-      "XR3N", "XQB1N", "XQB2N"]),
-    (["NTAP", "XHPP", "XHPR", "XIPP", "XLPP", "XLPH", "XS1P", "XS2P",
-      "XS3P", "XQ1P", "XQ2P"],
-     ["XPDP", "NTAP", "XDOP"],
-     ["NTAP", "XHNP", "XHNR", "XINP", "XLNP", "XLNH", "XR1P", "XR2P",
-      "XR3P", "XQB1P", "XQB2P"]),
-    (["NTAP", "XSHPP", "XISOP", "XM7", "XMLP1"],
-     ["XEQP", "XRSP", "XMLPS"],
-     ["NTAP", "XSHNP", "XISNP", "XM8", "XMLP2"]),
-    (["XRL1"], [], ["XRL2"]),
-    (["XCOFP"], [], ["XCOFN"]),
+    (["XRL1", "PTAP", "XSHPN", "XISON", "XCLA", "DUMA", "XM1A", "XM2A"],
+     (["PTAP"], "XEQN", ["PTAP"]),
+     ["XRL2", "PTAP", "XSHNN", "XISNN", "XCLB", "DUMB", "XM1B", "XM2B"]),
+    (["XCOFP", "PTAP", "XFP3", "XFP1", "XFP2", "XHPN", "XLPN", "XM5", "XMLN1"],
+     (["XMTS", "XMT", "PTAP"], "XRSN", ["PTAP", "XMSA", "XMLNS"]),
+     ["XCOFN", "PTAP", "XFN3", "XFN1", "XFN2", "XHNN", "XLNN", "XM6", "XMLN2"]),
+    (["NTAP", "XSHPP", "XISOP", "XHPP", "XLPP", "XM7", "XMLP1"],
+     (["XMLPS"], "XEQP", ["XRSP"]),
+     ["NTAP", "XSHNP", "XISNP", "XHNP", "XLNP", "XM8", "XMLP2"]),
+    (["NTAP", "XHPR", "XIPP", "XLPH", "XS1P", "XS2P", "XS3P", "XQ1P", "XQ2P"],
+     (["XPDP", "NTAP"], None, ["XDOP"]),
+     ["NTAP", "XHNR", "XINP", "XLNH", "XR1P", "XR2P", "XR3P", "XQB1P", "XQB2P"]),
+    (["PTAP", "XHPF", "XIPN", "XLPR", "XS1N", "XS2N", "XS3N", "XQ1N", "XQ2N"],
+     (["XPDN", "PTAP"], None, ["XDON"]),
+     ["PTAP", "XHNF", "XINN", "XLNR", "XR1N", "XR2N", "XR3N", "XQB1N", "XQB2N"]),
 ]
+
+# nets of the two halves, which are routed as mirror images
+MIRROR = {}
+for first, second in [("INP", "INN"), ("GP", "GN"), ("OP1", "ON1"), ("XP", "XN"),
+                      ("YP", "YN"), ("TP", "TN"), ("HP", "HN"), ("HPB", "HNB"),
+                      ("HPF", "HNF"), ("LP", "LN"), ("LPH", "LNH"),
+                      ("SETB", "RSTB"), ("S1", "R1"), ("S2", "R2"), ("Q", "QB"),
+                      ("Q1", "QB1")]:
+    MIRROR[first], MIRROR[second] = second, first
+
+# nets whose Metal4 columns keep a free slot on either side
+QUIET = {"XP", "XN", "YP", "YN", "OP1", "ON1", "GP", "GN"}
 
 PORTS = ["INP", "INN", "VCM", "DEC", "AZ", "AZ_B", "SHORT", "SHORT_B", "ISO",
          "ISO_B", "EQ", "EQ_B", "LATCH", "LATCH_B", "VBN", "VBP", "PD",
@@ -168,8 +178,9 @@ STACK_PAD = 400          # lone Metal3 and Metal4 pads, for the area rule
 CONTACT = 160
 POLY_PAD = 300
 TRACK_PITCH = 520
-TRACK_GAP = 400          # between track ends of two nets
+TRACK_GAP = 250          # between track ends of two nets
 TRACK_MIN = 1000
+SHIELD_OVERHANG = 1000   # shield ends beyond the outermost vertical
 COLUMN_PITCH = 600
 VERTICAL_PITCH = 500     # between Metal2 verticals of one channel
 CHANNEL_MARGIN = 1000
@@ -288,23 +299,20 @@ class Builder:
     # ------------------------------------------------------------------------
 
     def resistor(self, name):
-        _, width, length, first, second = PASSIVES[name]
+        _, width, length, upper, lower = PASSIVES[name]
         device = self.pcell("rhigh", {"w": width, "l": length, "Calculate": "l",
                                       "b": "0"})
         bbox = device.bbox()
-        turn = pya.Trans(pya.Trans.R90)
-        turned = bbox.transformed(turn)
-        shift = pya.Trans(-turned.left, -turned.bottom) * turn
+        shift = pya.Trans(-bbox.left, -bbox.bottom)
         cell = self.layout.create_cell(f"{name}_unit")
         cell.insert(pya.CellInstArray(device.cell_index(), shift))
-        ends = sorted(pya.Box(*b).transformed(shift) for b in self.boxes(device, "Metal1"))
-        ends = sorted({(b.center().x, b.center().y) for b in ends})
+        ends = sorted({(b.center().y, b.center().x) for b in
+                       (pya.Box(*b).transformed(shift) for b in self.boxes(device, "Metal1"))})
         terminals = []
-        for net, (x, y) in zip((first, second), ends):
+        for net, (y, x), side in zip((lower, upper), ends, ("sd", "gate")):
             self.via(cell, 1, x, y)
-            terminals.append((net, x, y, "sd"))
-        size = bbox.transformed(shift)
-        return cell, size.width(), size.height(), terminals, "rhigh", 0
+            terminals.append((net, x, y, side))
+        return cell, bbox.width(), bbox.height(), terminals, "rhigh", 0
 
     # ------------------------------------------------------------------------
     # Offset storage capacitor with its plate taps
@@ -321,15 +329,15 @@ class Builder:
         plate = plate.moved(-plate.left, lift - plate.bottom)
         span = plate.width()
 
-        # bottom plate down to Metal2
-        x_bottom = span // 4
+        # bottom plate down to Metal2, on the side towards the centre
+        x_bottom = 3 * span // 4
         y_bottom = plate.bottom - 800
         self.box(cell, "Metal5", x_bottom - 400, y_bottom - 400,
                  x_bottom + 400, plate.bottom + 10)
         self.stack(cell, x_bottom, y_bottom)
 
         # top plate on TopMetal1 beside the bottom plate's edge
-        x_top = 3 * span // 4
+        x_top = span // 4
         y_top = plate.bottom - 2600
         self.box(cell, "TopMetal1", x_top - 900, y_top - 800, x_top + 900,
                  plate.bottom + 1000)
@@ -373,15 +381,26 @@ class Builder:
                     return self.tap_cells[name]
                 return self.unit(name)
 
-            # centre block
-            made = [make(name) for name in centre]
-            total = sum(m[1] for m in made) + DEVICE_GAP * max(len(made) - 1, 0)
-            start = snap(-total // 2)
-            x = start
-            for m in made:
-                items.append((m, x, False))
-                x += m[1] + DEVICE_GAP
-            edge = max(-start, start + total) + DEVICE_GAP if made else CENTRE_GAP // 2
+            # centre block, its middle device centred on the axis
+            before, middle, after = centre
+            if middle:
+                made = make(middle)
+                half = made[1] // 2
+                items.append((made, -half, False))
+            else:
+                half = CENTRE_GAP // 2 - DEVICE_GAP
+            x = -half
+            for name in reversed(before):
+                made = make(name)
+                x -= DEVICE_GAP + made[1]
+                items.append((made, x, False))
+            reach_left = -x
+            x = half + DEVICE_GAP
+            for name in after:
+                made = make(name)
+                items.append((made, x, False))
+                x += made[1] + DEVICE_GAP
+            edge = max(reach_left + DEVICE_GAP, x)
 
             # mirrored halves, from the centre outwards
             x = edge
@@ -436,54 +455,187 @@ def main(output):
                 raise RuntimeError(f"verticals of {net1} and {net2} too close in {key}")
 
     # ------------------------------------------------------------------------
-    # Metal4 columns of nets that span channels
+    # Pieces
     # ------------------------------------------------------------------------
 
-    spread = {}
+    # A mirror pair's net that has terminals on both sides and in several
+    # channels is routed as a left and a right piece, each on a Metal4 column
+    # of its own side. Only in one bridge channel does a full track join the
+    # two columns, so that the pair's tracks cross the centre line only there.
+    used = {}
+    sides = {}
+    for key, nets in sorted(channel_nets.items()):
+        for net, points in nets.items():
+            used.setdefault(net, []).append(key)
+            sides.setdefault(net, set()).update("L" if x < 0 else "R" for x in points)
+
+    bridge = {}
+    for net in sorted(used):
+        other = MIRROR.get(net, net)
+        if net == other or net in bridge or sides[net] != {"L", "R"} or len(used[net]) < 2:
+            continue
+        keys = sorted(set(used[net]) | set(used.get(other, [])))
+        weight = {key: len(channel_nets[key].get(net, [])) +
+                  len(channel_nets[key].get(other, [])) for key in keys}
+        bridge[net] = bridge[other] = max(keys, key=lambda key: weight[key])
+
+    def part(net, key, x):
+        if net not in MIRROR or len(used[net]) < 2 or bridge.get(net) == key:
+            return "F"
+        return "L" if x < 0 else "R"
+
+    def mirror(piece):
+        net, side = piece
+        return MIRROR.get(net, net), {"L": "R", "R": "L", "F": "F"}[side]
+
+    pieces = {}
     for key, nets in channel_nets.items():
         for net, points in nets.items():
-            spread.setdefault(net, []).append((key, points))
-    all_x = [x for nets in channel_nets.values() for p in nets.values() for x in p]
-    low, high = min(all_x), max(all_x)
-    slots = list(range(low - low % COLUMN_PITCH, high + COLUMN_PITCH, COLUMN_PITCH))
+            for x in points:
+                pieces.setdefault(key, {}).setdefault((net, part(net, key, x)), []).append(x)
+
+    # ------------------------------------------------------------------------
+    # Metal4 columns, in mirrored slots
+    # ------------------------------------------------------------------------
+
+    reach = max(abs(x) for nets in channel_nets.values() for points in nets.values()
+                for x in points) // COLUMN_PITCH + 1
     taken = set()
-    column = {}
-    multi = [net for net, uses in spread.items() if len(uses) > 1]
-    multi.sort(key=lambda net: -sum(len(p) for _, p in spread[net]))
-    for net in multi:
-        points = sorted(x for _, p in spread[net] for x in p)
-        middle = points[len(points) // 2]
-        slot = min((s for s in slots if s not in taken), key=lambda s: abs(s - middle))
+    column = {}              # net: x of its Metal4 columns
+
+    def slot_near(points, quiet):
+        target = (sorted(abs(x) for x in points)[len(points) // 2] // COLUMN_PITCH
+                  if points else 1)
+        free = [k for k in range(1, reach) if k not in taken
+                and not (quiet and {k - 1, k + 1} & taken)]
+        slot = min(free, key=lambda k: abs(k - target))
         taken.add(slot)
-        column[net] = slot
+        if quiet:
+            taken.update((slot - 1, slot + 1))
+        return slot * COLUMN_PITCH
+
+    def side_points(net, side):
+        return [x for nets in channel_nets.values() for x in nets.get(net, [])
+                if (x < 0) == (side == "L")]
+
+    def order(net):
+        count = sum(len(nets.get(net, [])) for nets in channel_nets.values())
+        return net not in QUIET, -count, net
+
+    for net in sorted(used, key=order):
+        if net in column or len(used[net]) < 2:
+            continue
+        other = MIRROR.get(net, net)
+        if net == other:
+            x = slot_near(side_points(net, "L") + side_points(net, "R"), net in QUIET)
+            column[net] = [-x, x]
+            continue
+        column[net], column[other] = [], []
+        for side in sorted(sides[net]):
+            x = slot_near(side_points(net, side), net in QUIET)
+            sign = -1 if side == "L" else 1
+            column[net].append(sign * x)
+            column[other].append(-sign * x)
+
+    def columns_of(piece):
+        net, side = piece
+        return [x for x in column.get(net, [])
+                if side == "F" or (x < 0) == (side == "L")]
 
     # ------------------------------------------------------------------------
-    # Tracks by the left-edge rule
+    # Tracks by the left-edge rule, mirror pieces together
     # ------------------------------------------------------------------------
 
+    def span(piece, found):
+        """Hull of a piece's verticals and columns and of its mirror's, mirrored."""
+        xs = found[piece] + columns_of(piece)
+        image = mirror(piece)
+        if image in found:
+            xs += [-x for x in found[image] + columns_of(image)]
+        left, right = min(xs) - PAD // 2, max(xs) + PAD // 2
+        if right - left < TRACK_MIN:
+            left = snap((left + right) / 2 - TRACK_MIN / 2)
+            right = left + TRACK_MIN
+        return left, right
+
+    def fits(track, left, right):
+        return all(left > end + TRACK_GAP or right < start - TRACK_GAP
+                   for start, end in track)
+
+    # A mirror pair whose full tracks overlap cannot share a track. Its two
+    # tracks are put between shield tracks on a supply, so that both nets see
+    # the same neighbours and not each other. The supply's track is widened
+    # to reach the ends of the shields, where they are tied to it.
     tracks = {}
-    for key, nets in channel_nets.items():
-        spans = []
-        for net, points in nets.items():
-            xs = points + ([column[net]] if net in column else [])
-            left, right = min(xs) - PAD // 2, max(xs) + PAD // 2
-            if right - left < TRACK_MIN:
-                left = snap((left + right) // 2 - TRACK_MIN // 2)
-                right = left + TRACK_MIN
-            spans.append((left, right, net))
-        spans.sort()
-        ends = []
+    for key, found in pieces.items():
+        units = []
+        done = set()
+        for piece in sorted(found):
+            if piece in done:
+                continue
+            members = [piece] + ([mirror(piece)] if mirror(piece) != piece
+                                 and mirror(piece) in found else [])
+            done.update(members)
+            units.append([[span(member, found), member] for member in members])
+        crossing = [unit for unit in units
+                    if len(unit) == 2 and not fits([unit[0][0]], *unit[1][0])]
+
+        # a channel without a supply takes one from the supply's columns
+        row_supply = "VDD" if "VDD" in channel_nets.get((key[0], "sd"), {}) else "VSS"
+        supply = next((net for net in ("VSS", "VDD") if (net, "F") in found), row_supply)
+        if crossing and (supply, "F") not in found:
+            units.append([[(-TRACK_MIN // 2, TRACK_MIN // 2), (supply, "F")]])
+        shield_span = None
+        if crossing:
+            reach_x = max(abs(x) for piece in found for x in found[piece] + columns_of(piece))
+            edge = snap(reach_x + SHIELD_OVERHANG)
+            shield_span = (-edge - PAD // 2, edge + PAD // 2)
+            for unit in units:
+                for member in unit:
+                    if member[1] == (supply, "F"):
+                        member[0] = (min(member[0][0], shield_span[0]),
+                                     max(member[0][1], shield_span[1]))
+        units.sort(key=lambda unit: (min(m[0][0] for m in unit), unit[0][1]))
+
+        occupied = []
         assignment = {}
-        for left, right, net in spans:
-            for number, end in enumerate(ends):
-                if left > end + TRACK_GAP:
-                    ends[number] = right
-                    break
-            else:
-                number = len(ends)
-                ends.append(right)
-            assignment[net] = (number, left, right)
-        tracks[key] = (len(ends), assignment)
+        shields = []
+
+        def free(number, interval):
+            return number >= len(occupied) or fits(occupied[number], *interval)
+
+        def take(number, interval, piece=None):
+            while len(occupied) <= number:
+                occupied.append([])
+            occupied[number].append(interval)
+            if piece:
+                assignment[piece] = (number, *interval)
+
+        for unit in crossing:
+            (first_span, first), (second_span, second) = unit
+            number = 0
+            while not all(free(number + index, interval) for index, interval in
+                          enumerate((shield_span, first_span, shield_span,
+                                     second_span, shield_span))):
+                number += 1
+            for index in (0, 2, 4):
+                take(number + index, shield_span)
+                shields.append((number + index, (supply, "F")))
+            take(number + 1, first_span, first)
+            take(number + 3, second_span, second)
+
+        for unit in units:
+            if unit in crossing:
+                continue
+            apart = len(unit) == 1 or fits([unit[0][0]], *unit[1][0])
+            groups = [unit] if apart else [[member] for member in unit]
+            for group in groups:
+                number = 0
+                while not all(free(number, interval) for interval, _ in group):
+                    number += 1
+                for interval, piece in group:
+                    take(number, interval, piece)
+        tracks[key] = (len(occupied), assignment, shields, shield_span)
 
     # ------------------------------------------------------------------------
     # Rows and channels from the bottom up
@@ -491,23 +643,25 @@ def main(output):
 
     y = 0
     row_base = []
-    track_y = {}
+    track_y = {}             # (row, side, piece): (y, left, right)
+    shield_y = []
     for number, height in enumerate(row_heights):
-        count = tracks.get((number, "sd"), (0, {}))[0]
-        base = y + 2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH
-        row_base.append(base)
-        for net, (index, left, right) in tracks.get((number, "sd"), (0, {}))[1].items():
-            track_y[(number, "sd", net)] = (base - CHANNEL_MARGIN - index * TRACK_PITCH,
-                                            left, right)
-        y = base + height
-        count = tracks.get((number, "gate"), (0, {}))[0]
-        for net, (index, left, right) in tracks.get((number, "gate"), (0, {}))[1].items():
-            track_y[(number, "gate", net)] = (y + CHANNEL_MARGIN + index * TRACK_PITCH,
-                                              left, right)
-        if count:
-            y += 2 * CHANNEL_MARGIN + (count - 1) * TRACK_PITCH
-        else:
-            y += CHANNEL_MARGIN
+        for side in ("sd", "gate"):
+            count, assignment, shields, shield_span = tracks.get(
+                (number, side), (0, {}, [], None))
+            if side == "sd":
+                base = y + 2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH
+                row_base.append(base)
+                first, step = base - CHANNEL_MARGIN, -TRACK_PITCH
+                y = base + height
+            else:
+                first, step = y + CHANNEL_MARGIN, TRACK_PITCH
+                y += 2 * CHANNEL_MARGIN + (count - 1) * TRACK_PITCH if count else CHANNEL_MARGIN
+            for piece, (index, left, right) in assignment.items():
+                track_y[(number, side, piece)] = (first + index * step, left, right)
+            for index, supply in shields:
+                shield_y.append((first + index * step, shield_span,
+                                 track_y[(number, side, supply)][0]))
 
     # ------------------------------------------------------------------------
     # Drawing
@@ -532,27 +686,41 @@ def main(output):
                         base + height + WELL_MARGIN)
 
         for net, x, py, side in row_terminals[number]:
-            ty, _, _ = track_y[(number, side, net)]
+            piece = (net, part(net, (number, side), x))
+            ty, _, _ = track_y[(number, side, piece)]
             start = base + py
             builder.box(top, "Metal2", x - LINE // 2, min(start, ty),
                         x + LINE // 2, max(start, ty))
             builder.via(top, 2, x, ty)
 
-    for (number, side, net), (ty, left, right) in track_y.items():
+    for (number, side, piece), (ty, left, right) in track_y.items():
         builder.box(top, "Metal3", left, ty - PAD // 2, right, ty + PAD // 2)
 
-    for net, x in column.items():
-        ys = [ty for (number, side, name), (ty, _, _) in track_y.items() if name == net]
-        for ty in ys:
-            builder.via(top, 3, x, ty)
-        builder.box(top, "Metal4", x - PAD // 2, min(ys), x + PAD // 2, max(ys))
+    # shields, tied at both ends to their supply's track
+    for ty, (left, right), supply_y in shield_y:
+        builder.box(top, "Metal3", left, ty - PAD // 2, right, ty + PAD // 2)
+        for x in (left + PAD // 2, right - PAD // 2):
+            builder.box(top, "Metal2", x - LINE // 2, min(ty, supply_y),
+                        x + LINE // 2, max(ty, supply_y))
+            builder.via(top, 2, x, ty)
+            builder.via(top, 2, x, supply_y)
+
+    for net, xs in column.items():
+        for x in xs:
+            ys = sorted({ty for (number, side, piece), (ty, _, _) in track_y.items()
+                         if piece[0] == net and x in columns_of(piece)})
+            if len(ys) < 2:
+                continue
+            for ty in ys:
+                builder.via(top, 3, x, ty)
+            builder.box(top, "Metal4", x - PAD // 2, ys[0], x + PAD // 2, ys[-1])
 
     # ------------------------------------------------------------------------
     # Port labels on Metal3
     # ------------------------------------------------------------------------
 
     for port in PORTS:
-        found = sorted((key, value) for key, value in track_y.items() if key[2] == port)
+        found = sorted((key, value) for key, value in track_y.items() if key[2][0] == port)
         if not found:
             raise RuntimeError(f"port {port} has no track")
         (_, _, _), (ty, left, right) = found[0]
