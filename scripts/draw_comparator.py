@@ -208,8 +208,7 @@ class Builder:
         self.layout = layout
         self.top = layout.create_cell("comparator_core")
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.channels = {}       # channel key: list of (net, x, y)
-        self.row_extent = []
+        self.tap_cells = {}
 
     def box(self, cell, layer, left, bottom, right, top):
         cell.shapes(self.index[layer]).insert(pya.Box(left, bottom, right, top))
@@ -295,7 +294,7 @@ class Builder:
         return cell, side, side, [(net, side // 2, side // 2, "sd")], kind.lower(), side
 
     # ------------------------------------------------------------------------
-    # Load resistor, lying along the row
+    # Load resistor, upright
     # ------------------------------------------------------------------------
 
     def resistor(self, name):
@@ -369,9 +368,9 @@ class Builder:
     # ------------------------------------------------------------------------
 
     def place_rows(self):
-        """Place every row about x = 0; return the row contents and terminals."""
+        """Place every row about x = 0, as lists of (unit, x, mirrored)."""
         rows = []
-        for number, (left, centre, right) in enumerate(ROWS):
+        for left, centre, right in ROWS:
             items = []
 
             def make(name):
@@ -421,7 +420,6 @@ def main(output):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     builder = Builder(layout)
-    builder.tap_cells = {}
     top = builder.top
 
     rows = builder.place_rows()
@@ -604,6 +602,15 @@ def main(output):
         def free(number, interval):
             return number >= len(occupied) or fits(occupied[number], *interval)
 
+        # a piece never runs beside its partner's on the next track
+        def apart_from_partner(number, interval, piece):
+            partner = MIRROR.get(piece[0])
+            for (name, _), (other, left, right) in assignment.items():
+                if (name == partner and abs(other - number) == 1
+                        and not fits([(left, right)], *interval)):
+                    return False
+            return True
+
         def take(number, interval, piece=None):
             while len(occupied) <= number:
                 occupied.append([])
@@ -631,7 +638,9 @@ def main(output):
             groups = [unit] if apart else [[member] for member in unit]
             for group in groups:
                 number = 0
-                while not all(free(number, interval) for interval, _ in group):
+                while not all(free(number, interval)
+                              and apart_from_partner(number, interval, piece)
+                              for interval, piece in group):
                     number += 1
                 for interval, piece in group:
                     take(number, interval, piece)
