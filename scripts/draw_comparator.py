@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # draw_comparator.py   comparator_core layout from the kit's PCells
 # ----------------------------------------------------------------------------
-#
-# klayout -zz -rd output=build/gds/comparator_core.gds -r scripts/draw_comparator.py
-# with KLAYOUT_PATH pointing at the kit's klayout folder.
-#
-# Devices stand in rows. Every source, drain and tap goes down on a Metal2
-# vertical into a channel below its row, every gate up into a channel above.
-# A channel holds one Metal3 track for each net it serves, and nets that use
-# more than one channel are joined by a Metal4 column of their own.
 
 import pya
 
@@ -17,8 +9,10 @@ import pya
 # ============================================================================
 
 # name: (type, w, l, ng, drain, gate, source)
-# The input pair is split into two equal halves of each device (A and B),
-# which the LVS merges back, and the dummies beside it are tied to VSS.
+# Devices with a suffix A and B are equal halves of one schematic device,
+# which the LVS merges back. They let the input pair form a common centroid
+# and let the single devices on the latch and gain-stage nets sit as mirror
+# images. The dummies beside the pair are tied to VSS.
 DEVICES = {
     "XISON":  ("nmos", "1.2u", "0.3u",  1, "INP",  "ISO",     "GP"),
     "XISOP":  ("pmos", "8u",   "0.5u",  1, "INP",  "ISO_B",   "GP"),
@@ -42,7 +36,8 @@ DEVICES = {
     "XEQP":   ("pmos", "4u",   "0.5u",  1, "OP1",  "EQ_B",    "ON1"),
     "XM5":    ("nmos", "2u",   "0.5u",  1, "YN",   "XP",      "SA"),
     "XM6":    ("nmos", "2u",   "0.5u",  1, "YP",   "XN",      "SA"),
-    "XMSA":   ("nmos", "4u",   "0.13u", 1, "SA",   "PD_B",    "VSS"),
+    "XMSAA":  ("nmos", "2u",   "0.13u", 1, "SA",   "PD_B",    "VSS"),
+    "XMSAB":  ("nmos", "2u",   "0.13u", 1, "SA",   "PD_B",    "VSS"),
     "XM7":    ("pmos", "8u",   "2u",    2, "YN",   "VBP",     "VDD"),
     "XM8":    ("pmos", "8u",   "2u",    2, "YP",   "VBP",     "VDD"),
     "XFP1":   ("nmos", "0.5u", "0.5u",  1, "XP",   "AZ",      "TP"),
@@ -51,14 +46,18 @@ DEVICES = {
     "XFN1":   ("nmos", "0.5u", "0.5u",  1, "XN",   "AZ",      "TN"),
     "XFN2":   ("nmos", "0.5u", "0.5u",  1, "TN",   "AZ",      "YP"),
     "XFN3":   ("nmos", "0.5u", "0.5u",  1, "TN",   "AZ_B",    "VCM"),
-    "XRSN":   ("nmos", "1u",   "0.13u", 1, "YP",   "EQ",      "YN"),
-    "XRSP":   ("pmos", "2u",   "0.13u", 1, "YP",   "EQ_B",    "YN"),
+    "XRSNA":  ("nmos", "0.5u", "0.13u", 1, "YP",   "EQ",      "YN"),
+    "XRSNB":  ("nmos", "0.5u", "0.13u", 1, "YN",   "EQ",      "YP"),
+    "XRSPA":  ("pmos", "1u",   "0.13u", 1, "YP",   "EQ_B",    "YN"),
+    "XRSPB":  ("pmos", "1u",   "0.13u", 1, "YN",   "EQ_B",    "YP"),
     "XMLN1":  ("nmos", "1u",   "0.13u", 1, "YP",   "YN",      "SLN"),
     "XMLN2":  ("nmos", "1u",   "0.13u", 1, "YN",   "YP",      "SLN"),
-    "XMLNS":  ("nmos", "2u",   "0.13u", 1, "SLN",  "LATCH",   "VSS"),
+    "XMLNSA": ("nmos", "1u",   "0.13u", 1, "SLN",  "LATCH",   "VSS"),
+    "XMLNSB": ("nmos", "1u",   "0.13u", 1, "SLN",  "LATCH",   "VSS"),
     "XMLP1":  ("pmos", "2u",   "0.13u", 1, "YP",   "YN",      "SLP"),
     "XMLP2":  ("pmos", "2u",   "0.13u", 1, "YN",   "YP",      "SLP"),
-    "XMLPS":  ("pmos", "4u",   "0.13u", 1, "SLP",  "LATCH_B", "VDD"),
+    "XMLPSA": ("pmos", "2u",   "0.13u", 1, "SLP",  "LATCH_B", "VDD"),
+    "XMLPSB": ("pmos", "2u",   "0.13u", 1, "SLP",  "LATCH_B", "VDD"),
     "XHPP":   ("pmos", "1.5u", "0.13u", 1, "HPB",  "YP",      "VDD"),
     "XHPN":   ("nmos", "0.3u", "0.5u",  1, "HPB",  "YP",      "HPF"),
     "XHPF":   ("nmos", "0.6u", "0.13u", 1, "HPF",  "LATCH",   "VSS"),
@@ -126,14 +125,18 @@ PASSIVES = {
 # PTAP and NTAP are substrate and well ties.
 ROWS = [
     (["XRL1", "PTAP", "XSHPN", "XISON", "XCLA", "DUMA", "XM1A", "XM2A"],
-     (["PTAP"], "XEQN", ["PTAP"]),
+     (["XMT", "PTAP"], "XEQN", ["PTAP", "XMTS"]),
      ["XRL2", "PTAP", "XSHNN", "XISNN", "XCLB", "DUMB", "XM1B", "XM2B"]),
-    (["XCOFP", "PTAP", "XFP3", "XFP1", "XFP2", "XHPN", "XLPN", "XM5", "XMLN1"],
-     (["XMTS", "XMT", "PTAP"], "XRSN", ["PTAP", "XMSA", "XMLNS"]),
-     ["XCOFN", "PTAP", "XFN3", "XFN1", "XFN2", "XHNN", "XLNN", "XM6", "XMLN2"]),
-    (["NTAP", "XSHPP", "XISOP", "XHPP", "XLPP", "XM7", "XMLP1"],
-     (["XMLPS"], "XEQP", ["XRSP"]),
-     ["NTAP", "XSHNP", "XISNP", "XHNP", "XLNP", "XM8", "XMLP2"]),
+    (["PTAP", "XHPN", "XLPN", "XMSAA", "XMLNSA", "XRSNA", "XMLN1", "XFP3",
+      "XFP2", "XFP1", "XM5", "PTAP", "XCOFP"],
+     ([], None, []),
+     ["PTAP", "XHNN", "XLNN", "XMSAB", "XMLNSB", "XRSNB", "XMLN2", "XFN3",
+      "XFN2", "XFN1", "XM6", "PTAP", "XCOFN"]),
+    (["NTAP", "XSHPP", "XISOP", "XHPP", "XLPP", "XM7", "XMLP1", "XRSPA",
+      "XMLPSA"],
+     ([], "XEQP", []),
+     ["NTAP", "XSHNP", "XISNP", "XHNP", "XLNP", "XM8", "XMLP2", "XRSPB",
+      "XMLPSB"]),
     (["NTAP", "XHPR", "XIPP", "XLPH", "XS1P", "XS2P", "XS3P", "XQ1P", "XQ2P"],
      (["XPDP", "NTAP"], None, ["XDOP"]),
      ["NTAP", "XHNR", "XINP", "XLNH", "XR1P", "XR2P", "XR3P", "XQB1P", "XQB2P"]),
@@ -328,15 +331,16 @@ class Builder:
         plate = plate.moved(-plate.left, lift - plate.bottom)
         span = plate.width()
 
-        # bottom plate down to Metal2, on the side towards the centre
-        x_bottom = 3 * span // 4
+        # bottom plate down to Metal2
+        x_bottom = span // 4
         y_bottom = plate.bottom - 800
         self.box(cell, "Metal5", x_bottom - 400, y_bottom - 400,
                  x_bottom + 400, plate.bottom + 10)
         self.stack(cell, x_bottom, y_bottom)
 
-        # top plate on TopMetal1 beside the bottom plate's edge
-        x_top = span // 4
+        # top plate on TopMetal1 beside the bottom plate's edge, on the side
+        # away from the centre, where the gain stage is
+        x_top = 3 * span // 4
         y_top = plate.bottom - 2600
         self.box(cell, "TopMetal1", x_top - 900, y_top - 800, x_top + 900,
                  plate.bottom + 1000)
@@ -428,6 +432,11 @@ def main(output):
     # Terminals in absolute x, by channel
     # ------------------------------------------------------------------------
 
+    # Every source, drain and tap goes down on a Metal2 vertical into a
+    # channel below its row, every gate up into a channel above. A channel
+    # holds Metal3 tracks, and Metal4 columns join a net's tracks in several
+    # channels.
+
     row_terminals = []
     row_heights = []
     for items in rows:
@@ -501,11 +510,30 @@ def main(output):
     taken = set()
     column = {}              # net: x of its Metal4 columns
 
-    def slot_near(points, quiet):
+    # Columns that pass a capacitor row keep out from under the plates,
+    # where they would couple to the plates' nets. Only those nets may pass
+    # there, which adds to the capacitor itself.
+    plates = [(number, x, x + unit[1], {pin[0] for pin in unit[3]})
+              for number, items in enumerate(rows)
+              for unit, x, _ in items if unit[4] == "cmim"]
+
+    def blocked(net, k):
+        x = k * COLUMN_PITCH
+        for number, left, right, own in plates:
+            if net in own or MIRROR.get(net) in own:
+                continue
+            below = any(row < number or (row, side) == (number, "sd") for row, side in used[net])
+            above = any(row > number or (row, side) == (number, "gate") for row, side in used[net])
+            near, far = sorted((abs(left), abs(right)))
+            if below and above and near - PAD < x < far + PAD:
+                return True
+        return False
+
+    def slot_near(points, quiet, net):
         target = (sorted(abs(x) for x in points)[len(points) // 2] // COLUMN_PITCH
                   if points else 1)
         free = [k for k in range(1, reach) if k not in taken
-                and not (quiet and {k - 1, k + 1} & taken)]
+                and not (quiet and {k - 1, k + 1} & taken) and not blocked(net, k)]
         slot = min(free, key=lambda k: abs(k - target))
         taken.add(slot)
         if quiet:
@@ -525,12 +553,12 @@ def main(output):
             continue
         other = MIRROR.get(net, net)
         if net == other:
-            x = slot_near(side_points(net, "L") + side_points(net, "R"), net in QUIET)
+            x = slot_near(side_points(net, "L") + side_points(net, "R"), net in QUIET, net)
             column[net] = [-x, x]
             continue
         column[net], column[other] = [], []
         for side in sorted(sides[net]):
-            x = slot_near(side_points(net, side), net in QUIET)
+            x = slot_near(side_points(net, side), net in QUIET, net)
             sign = -1 if side == "L" else 1
             column[net].append(sign * x)
             column[other].append(-sign * x)

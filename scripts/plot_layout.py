@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # plot_layout.py   PNG picture of a GDS layout
 # ----------------------------------------------------------------------------
-#
-# klayout -zz -rd input=GDS -rd output=PNG -r scripts/plot_layout.py
 
 import struct
 import zlib
