@@ -95,6 +95,13 @@ let outside = abs(vsg - final_vsg) gt 0.01 * final_vsg
 let wake_vbp_ns = 1e9 * (vecmax(time * outside * span) - release)
 let outside = abs(i(vtail) - tail) gt 0.01 * abs(tail)
 let wake_tail_ns = 1e9 * (vecmax(time * outside * span) - release)
+let wake_ns = wake_vbn_ns
+if wake_vbp_ns > wake_ns
+  let wake_ns = wake_vbp_ns
+end
+if wake_tail_ns > wake_ns
+  let wake_ns = wake_tail_ns
+end
 
 * ============================================================================
 * Power-down current, supply and bias source, after the second assertion
@@ -114,6 +121,7 @@ echo "load_ua = $&load_ua"
 echo "wake_vbn_ns = $&wake_vbn_ns"
 echo "wake_vbp_ns = $&wake_vbp_ns"
 echo "wake_tail_ns = $&wake_tail_ns"
+echo "wake_ns = $&wake_ns"
 echo "pd_current_ua = $&pd_current_ua"
 .endc
 

@@ -87,7 +87,7 @@ CDEC     dec    0  5f
 
 .control
 set num_threads=1
-save v(clk) v(dec) v(vdd)
+save v(clk) v(dec) v(vdd) v(latch) v(vbn) v(vbp)
 tran 0.2n 0.54u
 
 meas tran vsup find v(vdd) at=1n
@@ -118,6 +118,33 @@ if tpos > tneg
   let resolve_ns = tpos
 end
 echo "resolve_ns = $&resolve_ns"
+
+* ============================================================================
+* Bias kick, largest excursion in each latch phase
+* ============================================================================
+
+let kick = 0
+let n = 1
+while n < 6
+  meas tran tlatch when v(latch)=$&vh rise=$&n
+  let before = tlatch - 1n
+  let after = tlatch + 40n
+  foreach line vbn vbp
+    meas tran rest find v($line) at=$&before
+    meas tran high max v($line) from=$&tlatch to=$&after
+    meas tran low min v($line) from=$&tlatch to=$&after
+    let swing = high - rest
+    if rest - low > swing
+      let swing = rest - low
+    end
+    if swing > kick
+      let kick = swing
+    end
+  end
+  let n = n + 1
+end
+let bias_kick_mv = 1e3*kick
+echo "bias_kick_mv = $&bias_kick_mv"
 .endc
 
 .end

@@ -77,7 +77,7 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 
 .control
 set num_threads=1
-save i(vdda) i(vrefp) i(vibias) v(done)
+save i(vdda) i(vrefp) i(vibias) v(done) v(vdda) v(vddb)
 tran 0.5n 4.6u uic
 
 * frames start at 2.5, 14.5, 26.5 and 38.5 clocks; the last three count

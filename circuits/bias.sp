@@ -36,6 +36,16 @@ XCLAMPN  VBN   PD    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u      as=0.34p  ad=0.
 XCLAMPP  VBP   PD_B  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u      as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ============================================================================
+* Decoupling
+* ============================================================================
+
+* Against the latch kickback. VBP takes most, because the gain-stage loads
+* kick it hardest, but it slews from VDD on the 10 uA leg after release, so
+* about 2.4 pF is all it can have for the 0.3 us wake-up at slow.
+XDECN    VBN   VSS   cap_cmim w=18u l=18u
+XDECP    VBP   VDD   cap_cmim w=40u l=40u
+
+* ============================================================================
 * Estimated wire loads
 * ============================================================================
 

@@ -41,6 +41,12 @@ XRELEASE1 PASS     EN       RELEASE  VDD   sg13_lv_pmos w=1u   l=0.13u as=0.34p 
 XRELEASE2 RELEASE  BOTTOM   VDD      VDD   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XTRACK    PASS     BOTTOM   cap_cmim w=4u l=4u
 
+* At turn-off with a low input, PASS is released at once and its rise reaches
+* BOTTOM through XTRACK and XPASS before HOLD has turned XBOTTOM on. BOTTOM
+* alone (about 50 fF) then rose 0.17 V and lifted GATE to VDD + 0.06 V above
+* IN and OUT. XDAMP takes most of that charge.
+XDAMP     BOTTOM   VSS      cap_cmim w=8u l=8u
+
 * ============================================================================
 * Gate pull-down through a cascode
 * ============================================================================
