@@ -39,6 +39,11 @@ IREF     iref   0  10u
 XSRC1    iref   iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XSRC2    ibias  iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
+* the macro's 50 fF between the source's drain and the pin switch, and the
+* time step collapsed on that node at clock edges.
+CPAD     ibias  0  1p
+
 * references and common mode
 VREFP    refps  0  0.8
 RREFP    refps  refp 50
@@ -120,7 +125,7 @@ CCMP     cmp_out 0 10f
 .control
 set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
-tran 0.5n 22.1u uic
+tran 0.5n 22.1u 0 5n uic
 
 meas tran vsup find v(dvdd) at=10n
 let vh = 0.5*vsup

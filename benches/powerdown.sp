@@ -31,6 +31,11 @@ XSRC1    iref   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=
 XSRC2    isrc   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 VIBIAS   isrc   ibias 0
 
+* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
+* the macro's 50 fF between the source's drain and the pin switch, and the
+* time step collapsed on that node at clock edges.
+CPAD     ibias  0  1p
+
 VREFP    refps  0  0.8
 RREFP    refps  refp 50
 VREFN    refns  0  0
