@@ -28,6 +28,11 @@ XSRC1     iref     iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p 
 XSRC2     isrc     iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 VIBIAS    isrc     ibias    0
 
+* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
+* the macro's 50 fF between the source's drain and the pin switch, and the
+* time step of the converter benches collapsed on that node.
+CPAD      ibias    0        1p
+
 VPD       pd_src   0        PWL(0 {vdd} {release} {vdd} {release+edge} 0 {again} 0 {again+edge} {vdd})
 RPD       pd_src   pd       200
 
@@ -95,6 +100,13 @@ let outside = abs(vsg - final_vsg) gt 0.01 * final_vsg
 let wake_vbp_ns = 1e9 * (vecmax(time * outside * span) - release)
 let outside = abs(i(vtail) - tail) gt 0.01 * abs(tail)
 let wake_tail_ns = 1e9 * (vecmax(time * outside * span) - release)
+let wake_ns = wake_vbn_ns
+if wake_vbp_ns > wake_ns
+  let wake_ns = wake_vbp_ns
+end
+if wake_tail_ns > wake_ns
+  let wake_ns = wake_tail_ns
+end
 
 * ============================================================================
 * Power-down current, supply and bias source, after the second assertion
@@ -114,6 +126,7 @@ echo "load_ua = $&load_ua"
 echo "wake_vbn_ns = $&wake_vbn_ns"
 echo "wake_vbp_ns = $&wake_vbp_ns"
 echo "wake_tail_ns = $&wake_tail_ns"
+echo "wake_ns = $&wake_ns"
 echo "pd_current_ua = $&pd_current_ua"
 .endc
 

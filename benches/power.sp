@@ -31,6 +31,11 @@ XSRC1    iref   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=
 XSRC2    isrc   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 VIBIAS   isrc   ibias 0
 
+* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
+* the macro's 50 fF between the source's drain and the pin switch, and the
+* time step collapsed on that node at clock edges.
+CPAD     ibias  0  1p
+
 VREFP    refps  0  0.8
 RREFP    refps  refp 50
 VREFN    refns  0  0
@@ -77,7 +82,7 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 
 .control
 set num_threads=1
-save i(vdda) i(vrefp) i(vibias) v(done)
+save i(vdda) i(vrefp) i(vibias) v(done) v(vdda) v(vddb)
 tran 0.5n 4.6u uic
 
 * frames start at 2.5, 14.5, 26.5 and 38.5 clocks; the last three count
