@@ -48,8 +48,8 @@ XTAILS    tails    pd_b     0     0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p 
 
 * gain-stage loads
 VLOAD     load     0        {vload}
-XLOADP    load     vbp      vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XLOADN    load     vbp      vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLOADP    load     vbp      vddb vddb sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLOADN    load     vbp      vddb vddb sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ============================================================================
 * DUT

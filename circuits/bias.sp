@@ -21,7 +21,7 @@ XDIODE   VBN   VBN   VSS   VSS  sg13_lv_nmos w=4u   l=2u    ng=2 as=1.36p  ad=1.
 * ============================================================================
 
 * one unit into a diode that matches the gain-stage loads
-XLOAD    VBP   VBP   VDD   VDD  sg13_lv_pmos w=8u   l=2u    ng=2 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+XLOAD    VBP   VBP   VDD   VDD  sg13_lv_pmos w=4u   l=1u    ng=2 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XMIRROR  VBP   VBN   LEG   VSS  sg13_lv_nmos w=4u   l=2u    ng=2 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XLEG     LEG   PD_B  VSS   VSS  sg13_lv_nmos w=4u   l=0.13u      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 

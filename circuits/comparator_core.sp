@@ -68,8 +68,10 @@ XM5      YN   XP   SA    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.
 XM6      YP   XN   SA    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSA     SA   PD_B VSS   VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-XM7      YN   VBP  VDD   VDD  sg13_lv_pmos w=8u   l=2u   ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM8      YP   VBP  VDD   VDD  sg13_lv_pmos w=8u   l=2u   ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Half the width and length of a first cut at 8u/2u, which kicked VBP by
+* 5.7 mV at fast through its gate overlap at each latch and reset edge.
+XM7      YN   VBP  VDD   VDD  sg13_lv_pmos w=4u   l=1u   ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM8      YP   VBP  VDD   VDD  sg13_lv_pmos w=4u   l=1u   ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * feedback T-switches, middle node held at VCM while open
 XFP1     XP   AZ   TP    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
