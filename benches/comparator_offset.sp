@@ -13,14 +13,24 @@
 .param ctop   = 6.5p
 .param rref   = 50
 .param vbot   = 0.4
-.param vfs    = 0.78
 
-* run state, changed by the search below
+* The first residue is put on by the bottom plates 20 ns after SAMPLE falls,
+* once the bootstrapped switches are open and the isolation switches closed,
+* and the bench input stays at zero. Sampled at the input, 0.78 V leaves the
+* plates' own parasitic (about 10 fF) charged to the input, which moved the
+* tenth residue by -1.25 mV at tt. That is a gain term of the converter, not
+* an offset.
+.param tfirst = {tstart+1.5*tck+20n}
+
+* run state, changed by the control below
 .param hist   = 1
-.param vtest  = 0.5m
+.param vtest  = 0
 
-* history sign of bit cycle k (1: +FS, 2: -FS, 3: alternating)
-.func sgn(k) { hist == 1 ? 1 : (hist == 2 ? -1 : (k % 2 == 0 ? 1 : -1)) }
+* residue of bit cycle k (1: all high from 0.78 V, 2: all low from -0.78 V,
+* 3: alternating from 0.26 V), halving every cycle
+.param rfirst = {hist == 3 ? 0.26 : 0.78}
+.func sgn(k) { hist == 1 ? 1 : (hist == 2 ? -1 : (k % 2 == 1 ? 1 : -1)) }
+.func res(k) { sgn(k)*rfirst/pow(2, k-1) }
 
 * ============================================================================
 * Sources
@@ -54,41 +64,39 @@ RSAMPLE  samples sample 200
 RCONV    convs  conv 200
 RPD      pds    pd   200
 
-* bottom plates: nine history steps, then the test step at clock 11
+* input at zero differential, sampled through the macro's own switches
+VINS     vins   0  0.55
+RINP     vins   inp  200
+RINN     vins   inn  200
+
+* bottom plates: first residue after sampling, residues 2 to 9 at clocks 3
+* to 10, and the test value at clock 11
 VBOTP    bpd    0  PWL(0 {vbot}
-+  {tstart+2*tck}  {vbot}               {tstart+2*tck+1n}  {vbot+sgn(2)*vfs/2}
-+  {tstart+3*tck}  {vbot+sgn(2)*vfs/2}  {tstart+3*tck+1n}  {vbot+sgn(3)*vfs/2}
-+  {tstart+4*tck}  {vbot+sgn(3)*vfs/2}  {tstart+4*tck+1n}  {vbot+sgn(4)*vfs/2}
-+  {tstart+5*tck}  {vbot+sgn(4)*vfs/2}  {tstart+5*tck+1n}  {vbot+sgn(5)*vfs/2}
-+  {tstart+6*tck}  {vbot+sgn(5)*vfs/2}  {tstart+6*tck+1n}  {vbot+sgn(6)*vfs/2}
-+  {tstart+7*tck}  {vbot+sgn(6)*vfs/2}  {tstart+7*tck+1n}  {vbot+sgn(7)*vfs/2}
-+  {tstart+8*tck}  {vbot+sgn(7)*vfs/2}  {tstart+8*tck+1n}  {vbot+sgn(8)*vfs/2}
-+  {tstart+9*tck}  {vbot+sgn(8)*vfs/2}  {tstart+9*tck+1n}  {vbot+sgn(9)*vfs/2}
-+  {tstart+10*tck} {vbot+sgn(9)*vfs/2}  {tstart+10*tck+1n} {vbot+sgn(10)*vfs/2}
-+  {tstart+11*tck} {vbot+sgn(10)*vfs/2} {tstart+11*tck+1n} {vbot+vtest/2})
++  {tfirst}        {vbot}               {tfirst+1n}        {vbot+res(1)/2}
++  {tstart+3*tck}  {vbot+res(1)/2}      {tstart+3*tck+1n}  {vbot+res(2)/2}
++  {tstart+4*tck}  {vbot+res(2)/2}      {tstart+4*tck+1n}  {vbot+res(3)/2}
++  {tstart+5*tck}  {vbot+res(3)/2}      {tstart+5*tck+1n}  {vbot+res(4)/2}
++  {tstart+6*tck}  {vbot+res(4)/2}      {tstart+6*tck+1n}  {vbot+res(5)/2}
++  {tstart+7*tck}  {vbot+res(5)/2}      {tstart+7*tck+1n}  {vbot+res(6)/2}
++  {tstart+8*tck}  {vbot+res(6)/2}      {tstart+8*tck+1n}  {vbot+res(7)/2}
++  {tstart+9*tck}  {vbot+res(7)/2}      {tstart+9*tck+1n}  {vbot+res(8)/2}
++  {tstart+10*tck} {vbot+res(8)/2}      {tstart+10*tck+1n} {vbot+res(9)/2}
++  {tstart+11*tck} {vbot+res(9)/2}      {tstart+11*tck+1n} {vbot+vtest/2})
 VBOTN    bnd    0  PWL(0 {vbot}
-+  {tstart+2*tck}  {vbot}               {tstart+2*tck+1n}  {vbot-sgn(2)*vfs/2}
-+  {tstart+3*tck}  {vbot-sgn(2)*vfs/2}  {tstart+3*tck+1n}  {vbot-sgn(3)*vfs/2}
-+  {tstart+4*tck}  {vbot-sgn(3)*vfs/2}  {tstart+4*tck+1n}  {vbot-sgn(4)*vfs/2}
-+  {tstart+5*tck}  {vbot-sgn(4)*vfs/2}  {tstart+5*tck+1n}  {vbot-sgn(5)*vfs/2}
-+  {tstart+6*tck}  {vbot-sgn(5)*vfs/2}  {tstart+6*tck+1n}  {vbot-sgn(6)*vfs/2}
-+  {tstart+7*tck}  {vbot-sgn(6)*vfs/2}  {tstart+7*tck+1n}  {vbot-sgn(7)*vfs/2}
-+  {tstart+8*tck}  {vbot-sgn(7)*vfs/2}  {tstart+8*tck+1n}  {vbot-sgn(8)*vfs/2}
-+  {tstart+9*tck}  {vbot-sgn(8)*vfs/2}  {tstart+9*tck+1n}  {vbot-sgn(9)*vfs/2}
-+  {tstart+10*tck} {vbot-sgn(9)*vfs/2}  {tstart+10*tck+1n} {vbot-sgn(10)*vfs/2}
-+  {tstart+11*tck} {vbot-sgn(10)*vfs/2} {tstart+11*tck+1n} {vbot-vtest/2})
++  {tfirst}        {vbot}               {tfirst+1n}        {vbot-res(1)/2}
++  {tstart+3*tck}  {vbot-res(1)/2}      {tstart+3*tck+1n}  {vbot-res(2)/2}
++  {tstart+4*tck}  {vbot-res(2)/2}      {tstart+4*tck+1n}  {vbot-res(3)/2}
++  {tstart+5*tck}  {vbot-res(3)/2}      {tstart+5*tck+1n}  {vbot-res(4)/2}
++  {tstart+6*tck}  {vbot-res(4)/2}      {tstart+6*tck+1n}  {vbot-res(5)/2}
++  {tstart+7*tck}  {vbot-res(5)/2}      {tstart+7*tck+1n}  {vbot-res(6)/2}
++  {tstart+8*tck}  {vbot-res(6)/2}      {tstart+8*tck+1n}  {vbot-res(7)/2}
++  {tstart+9*tck}  {vbot-res(7)/2}      {tstart+9*tck+1n}  {vbot-res(8)/2}
++  {tstart+10*tck} {vbot-res(8)/2}      {tstart+10*tck+1n} {vbot-res(9)/2}
++  {tstart+11*tck} {vbot-res(9)/2}      {tstart+11*tck+1n} {vbot-vtest/2})
 RBOTP    bpd    botp {rref}
 RBOTN    bnd    botn {rref}
 CTOPP    topp   botp {ctop}
 CTOPN    topn   botn {ctop}
-
-* input at zero differential, tracked by the top plates in the sampling phase
-RINP     vcms   inp  200
-RINN     vcms   inn  200
-XTRPN    inp  trk   topp vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTRPP    inp  trk_b topp vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XTRNN    inn  trk   topn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTRNP    inn  trk_b topn vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ============================================================================
 * DUT
@@ -97,6 +105,8 @@ XTRNP    inn  trk_b topn vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68
 XBIAS    ibias vbn vbp pd vdd vss bias
 XPHASE   clk sample conv pd az az_b short short_b trk trk_b iso iso_b eq eq_b
 +        latch latch_b vdd vss phase_gen
+XSWP     inp topp trk trk_b vdd vss bootstrap_switch
+XSWN     inn topn trk trk_b vdd vss bootstrap_switch
 XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b latch latch_b
 +        vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
@@ -107,157 +117,234 @@ CDEC     dec    0  5f
 
 .control
 set num_threads=1
+save v(topp) v(topn) v(xdut.yp) v(xdut.yn) v(iso) v(latch) v(dec) v(vdd)
 
-* About one clock edge in a thousand stops ngspice with a time step too small.
-* A run that stops early is repeated with a smaller step cap, which takes
-* another path through the same edge.
-save v(xdut.yp) v(xdut.yn) v(dec) v(vdd)
+* frame ends: estimates stop just after the tenth latch edge, decisions
+* are read before clock 12 as the logic reads them
+set tlfrom = 943n
+set tstopl = 968n
+set tread  = 1004n
+set tstopd = 1005n
+set tmax   = 10n
 
-* latch edge of clock 11, and the decision read before the next rising edge
-let tl = 5e-9 + 11.5*83.333e-9 + 0.5e-9
-let tr = 5e-9 + 12*83.333e-9 - 1e-9
-set tlatch = "$&tl"
-set tread  = "$&tr"
-set step   = 1e-4
-set worst  = 0
+* test value of the slope frame at the bottom plates, then the half-width
+* of the confirming bracket between the plates and its widening limit
+set vslope = 0.5m
+set half   = 0.05m
+set widen  = 6
 
-foreach h 1 2 3
-  alterparam hist = $h
+* ----------------------------------------------------------------------------
+* Slope and estimate of the all-high history
+* ----------------------------------------------------------------------------
 
-  * gain-stage output at the latch edge and the real decision, input zero
-  alterparam vtest = 0
-  reset
-  tran 0.5n 1.007u
-  if vecmax(time) < 1e-6
-    tran 0.5n 1.007u 0 0.45n
-  end
-  if vecmax(time) < 1e-6
-    tran 0.5n 1.007u 0 0.4n
-  end
-  meas tran ypz find v(xdut.yp) at=$tlatch
-  meas tran ynz find v(xdut.yn) at=$tlatch
-  meas tran dz  find v(dec) at=$tread
-  meas tran vsup find v(vdd) at=1n
-  let dyz = ypz - ynz
-  let hz = 0
-  if dz > 0.5*vsup
-    let hz = 1
-  end
-  set dyz = "$&dyz"
-  set hz  = "$&hz"
+alterparam hist = 1
+alterparam vtest = 0
+reset
+tran 1n $tstopl 0 $tmax
+if vecmax(time) lt $tstopl
+  echo "frame stopped before its end"
+  quit 1
+end
+let dy = v(xdut.yp) - v(xdut.yn)
+let dp = v(topp) - v(topn)
+meas tran vsup find v(vdd) at=1n
+let vh = 0.5*vsup
+meas tran tiso  when v(iso)=vh rise=1 td=100n
+meas tran dsamp find dp at=tiso
+meas tran tlat  when v(latch)=vh rise=1 td=$tlfrom
+meas tran dy1   find dy at=tlat
+meas tran dp1   find dp at=tlat
+let sample_error_mv = 1e3*dsamp
+echo "sample_error_mv = $&sample_error_mv"
+set vh  = "$&vh"
+set dy1 = "$&dy1"
+set dp1 = "$&dp1"
+destroy all
 
-  * slope from one run at +0.5 mV, taken once since history moves only the offset
-  if $h = 1
-    alterparam vtest = 0.5e-3
-    reset
-    tran 0.5n 1.007u
-    if vecmax(time) < 1e-6
-      tran 0.5n 1.007u 0 0.45n
-    end
-    if vecmax(time) < 1e-6
-      tran 0.5n 1.007u 0 0.4n
-    end
-    meas tran ypg find v(xdut.yp) at=$tlatch
-    meas tran yng find v(xdut.yn) at=$tlatch
-    let slope = (ypg - yng - $dyz)/0.5e-3
-    set slope = "$&slope"
-  end
+alterparam vtest = $vslope
+reset
+tran 1n $tstopl 0 $tmax
+if vecmax(time) lt $tstopl
+  echo "frame stopped before its end"
+  quit 1
+end
+let dy = v(xdut.yp) - v(xdut.yn)
+let dp = v(topp) - v(topn)
+meas tran tlat  when v(latch)=$vh rise=1 td=$tlfrom
+meas tran dy2   find dy at=tlat
+meas tran dp2   find dp at=tlat
+let slope = (dy2 - $dy1)/(dp2 - $dp1)
+let alpha = (dp2 - $dp1)/$vslope
+let est = -$dy1/slope
+echo "gain-stage slope at the latch edge: $&slope V/V, plate gain $&alpha"
+let estimate_high_mv = 1e3*est
+echo "estimate_high_mv = $&estimate_high_mv"
+set slope = "$&slope"
+set alpha = "$&alpha"
+set est1  = "$&est"
+destroy all
 
-  * interpolated threshold, then a real decision beyond it on the far side of zero
-  let vest = -$dyz/$slope
-  set vest = "$&vest"
-  if $hz = 1
-    let vb = vest - $step
-    if vest > 0
-      let vb = -$step
-    end
-  else
-    let vb = vest + $step
-    if vest < 0
-      let vb = $step
-    end
-  end
-  set vb = "$&vb"
-  set found = 0
-  set tries = 0
-  while $found = 0
-    alterparam vtest = $vb
-    reset
-    tran 0.5n 1.007u
-    if vecmax(time) < 1e-6
-      tran 0.5n 1.007u 0 0.45n
-    end
-    if vecmax(time) < 1e-6
-      tran 0.5n 1.007u 0 0.4n
-    end
-    meas tran db find v(dec) at=$tread
-    meas tran vsup find v(vdd) at=1n
-    let hb = 0
-    if db > 0.5*vsup
-      let hb = 1
-    end
-    if hb = $hz
-      let vnext = $vb + 2*$step
-      if $hz = 1
-        let vnext = $vb - 2*$step
-      end
-      set vb = "$&vnext"
-      let tries = $tries + 1
-      set tries = "$&tries"
-      if $tries > 5
-        echo "history $h: no opposite decision after six widenings"
-        quit 1
-      end
-    else
-      set found = 1
-    end
-  end
+* ----------------------------------------------------------------------------
+* Estimates of the all-low and alternating histories
+* ----------------------------------------------------------------------------
 
-  * halve a wide bracket, left by a gain stage saturated at zero input
-  set near = 0
-  set halvings = 0
-  let width = abs($vb)
-  while width > 2*$step
-    let vmid = ($near + $vb)/2
-    set vmid = "$&vmid"
-    alterparam vtest = $vmid
-    reset
-    tran 0.5n 1.007u
-    if vecmax(time) < 1e-6
-      tran 0.5n 1.007u 0 0.45n
-    end
-    if vecmax(time) < 1e-6
-      tran 0.5n 1.007u 0 0.4n
-    end
-    meas tran dm find v(dec) at=$tread
-    meas tran vsup find v(vdd) at=1n
-    let hm = 0
-    if dm > 0.5*vsup
-      let hm = 1
-    end
-    if hm = $hz
-      set near = "$vmid"
-    else
-      set vb = "$vmid"
-    end
-    let width = abs($vb - $near)
-    let halvings = $halvings + 1
-    set halvings = "$&halvings"
-    if $halvings > 11
-      echo "history $h: bracket still wider than 0.2 mV after twelve halvings"
-      quit 1
-    end
-  end
+alterparam hist = 2
+alterparam vtest = 0
+reset
+tran 1n $tstopl 0 $tmax
+if vecmax(time) lt $tstopl
+  echo "frame stopped before its end"
+  quit 1
+end
+let dy = v(xdut.yp) - v(xdut.yn)
+let dp = v(topp) - v(topn)
+meas tran tlat  when v(latch)=$vh rise=1 td=$tlfrom
+meas tran dy3   find dy at=tlat
+let est = -dy3/$slope
+let estimate_low_mv = 1e3*est
+echo "estimate_low_mv = $&estimate_low_mv"
+set est2 = "$&est"
+destroy all
 
-  * vb is the bound of the bracket farthest from zero
-  echo "history $h: estimate $vest V, decisions differ between $near and $vb V"
-  let bound = $vb
-  if abs(bound) > abs($worst)
-    set worst = "$vb"
+alterparam hist = 3
+reset
+tran 1n $tstopl 0 $tmax
+if vecmax(time) lt $tstopl
+  echo "frame stopped before its end"
+  quit 1
+end
+let dy = v(xdut.yp) - v(xdut.yn)
+let dp = v(topp) - v(topn)
+meas tran tlat  when v(latch)=$vh rise=1 td=$tlfrom
+meas tran dy4   find dy at=tlat
+let est = -dy4/$slope
+let estimate_alternating_mv = 1e3*est
+echo "estimate_alternating_mv = $&estimate_alternating_mv"
+set est3 = "$&est"
+destroy all
+
+let emax = $est1
+let emin = $est1
+if $est2 gt emax
+  let emax = $est2
+end
+if $est2 lt emin
+  let emin = $est2
+end
+if $est3 gt emax
+  let emax = $est3
+end
+if $est3 lt emin
+  let emin = $est3
+end
+let drift_mv = 1e3*(emax - emin)
+echo "drift_mv = $&drift_mv"
+
+* ----------------------------------------------------------------------------
+* Decisions on each side of the estimate farthest from zero
+* ----------------------------------------------------------------------------
+
+set hfar = 1
+set efar = $est1
+if abs($est2) gt abs($efar)
+  set hfar = 2
+  set efar = $est2
+end
+if abs($est3) gt abs($efar)
+  set hfar = 3
+  set efar = $est3
+end
+alterparam hist = $hfar
+
+let lo = $efar - $half
+let hi = $efar + $half
+set lo = "$&lo"
+set hi = "$&hi"
+
+* low side of the bracket
+let vsrc = $lo/$alpha
+set vsrc = "$&vsrc"
+alterparam vtest = $vsrc
+reset
+tran 1n $tstopd 0 $tmax
+if vecmax(time) lt $tstopd
+  echo "frame stopped before its end"
+  quit 1
+end
+meas tran dlo find v(dec) at=$tread
+let declo = dlo gt $vh
+set declo = "$&declo"
+destroy all
+
+* high side of the bracket
+let vsrc = $hi/$alpha
+set vsrc = "$&vsrc"
+alterparam vtest = $vsrc
+reset
+tran 1n $tstopd 0 $tmax
+if vecmax(time) lt $tstopd
+  echo "frame stopped before its end"
+  quit 1
+end
+meas tran dhi find v(dec) at=$tread
+let dechi = dhi gt $vh
+set dechi = "$&dechi"
+destroy all
+
+if $declo = 1
+  if $dechi = 0
+    echo "history $hfar: decisions fall as the input rises"
+    quit 1
   end
 end
 
-let offset_mv = 1e3*$worst
+* widen away from zero while both decisions agree, doubling each time
+set step = $half
+set count = 0
+while $declo = $dechi
+  let count = $count + 1
+  set count = "$&count"
+  if $count gt $widen
+    echo "history $hfar: both decisions still agree after $widen widenings"
+    quit 1
+  end
+  let step = 2*$step
+  set step = "$&step"
+  if $declo = 1
+    set hi = $lo
+    let lo = $lo - $step
+    set lo = "$&lo"
+    let vsrc = $lo/$alpha
+  else
+    set lo = $hi
+    let hi = $hi + $step
+    set hi = "$&hi"
+    let vsrc = $hi/$alpha
+  end
+  set vsrc = "$&vsrc"
+  alterparam vtest = $vsrc
+  reset
+  tran 1n $tstopd 0 $tmax
+  if vecmax(time) lt $tstopd
+    echo "frame stopped before its end"
+    quit 1
+  end
+  meas tran dnew find v(dec) at=$tread
+  let decnew = dnew gt $vh
+  if $declo = 1
+    set declo = "$&decnew"
+  else
+    set dechi = "$&decnew"
+  end
+  destroy all
+end
+
+echo "history $hfar: estimate $efar V, decisions differ between $lo and $hi V"
+let bound = $hi
+if abs($lo) gt abs($hi)
+  let bound = $lo
+end
+let offset_mv = 1e3*bound
 echo "offset_mv = $&offset_mv"
 .endc
 

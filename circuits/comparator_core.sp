@@ -41,11 +41,14 @@ XMTS     TAILS PD_B VSS  VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8
 XRL1     VDD  ON1  VSS  rhigh w=0.5u l=19.5u
 XRL2     VDD  OP1  VSS  rhigh w=0.5u l=19.5u
 
-* Swing clamp. A saturated preamplifier would otherwise pull one gain-stage
-* input to about 0 V, where the open feedback switch conducts from VCM and
-* charges Cof by several mV over a few bit cycles at fast.
-XCLA     OP1  OP1  ON1   VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCLB     ON1  ON1  OP1   VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Swing clamp. A saturated preamplifier pulls one gain-stage input down by
+* its output step, and the open NMOS of that side's feedback T-switch then
+* leaks from VCM into Cof (0.5 nA with the input at 0.1 V at fast), on the
+* side of the residue's sign. The clamp is wide so that its low VGS limits
+* the step. At 2u the leak gave 0.07 mV of history drift at fast, at 12u
+* less than 0.01 mV.
+XCLA     OP1  OP1  ON1   VSS  sg13_lv_nmos w=12u  l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XCLB     ON1  ON1  OP1   VSS  sg13_lv_nmos w=12u  l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * output equalizer, first part of every preamplification phase
 XEQN     OP1  EQ   ON1    VSS  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
