@@ -65,13 +65,13 @@ CDEC     dec    0  5f
 * loop can be cut between switch and gain-stage input. Tian's probe (series
 * source VI, shunt current II) gives the loop gain with both sides' loading
 * kept.
-XFP1     fb   on   tp    vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFP2     tp   on   xdut.yn vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFP1     fb   on   tp    vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFP2     tp   on   xdut.yn vss sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 VI       xdut.xp fb DC 0 AC 1
 II       0    xdut.xp DC 0 AC 0
 
-XFN1     xdut.xn on tn vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFN2     tn   on   xdut.yp vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFN1     xdut.xn on tn vss  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFN2     tn   on   xdut.yp vss sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ============================================================================
 * Control

@@ -76,12 +76,14 @@ XMSA     SA   PD_B VSS   VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8
 XM7      YN   VBP  VDD   VDD  sg13_lv_pmos w=4u   l=1u   ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM8      YP   VBP  VDD   VDD  sg13_lv_pmos w=4u   l=1u   ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* feedback T-switches, middle node held at VCM while open
-XFP1     XP   AZ   TP    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFP2     TP   AZ   YN    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Feedback T-switches, middle node held at VCM while open. The series
+* devices are 1u wide because their resistance sets the second pole of the
+* autozero loop. At 0.5u the drawn core kept only 59.6 deg at slow.
+XFP1     XP   AZ   TP    VSS  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFP2     TP   AZ   YN    VSS  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFP3     TP   AZ_B VCM  VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFN1     XN   AZ   TN    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFN2     TN   AZ   YP    VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFN1     XN   AZ   TN    VSS  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFN2     TN   AZ   YP    VSS  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN3     TN   AZ_B VCM  VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * reset, held with the equalizer
