@@ -94,11 +94,14 @@ XRSP     YP   EQ_B YN  VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.6
 * Regeneration in the latch phase
 * ============================================================================
 
-XMLN1    YP   YN   SLN   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLN2    YN   YP   SLN   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Twice the minimum length and width, because the latch pairs' own mismatch
+* is stored by neither offset storage and reaches the input divided only by
+* the gain before the latch, about 75 at fast.
+XMLN1    YP   YN   SLN   VSS  sg13_lv_nmos w=2u   l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLN2    YN   YP   SLN   VSS  sg13_lv_nmos w=2u   l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLNS    SLN  LATCH VSS  VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLP1    YP   YN   SLP   VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLP2    YN   YP   SLP   VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLP1    YP   YN   SLP   VDD  sg13_lv_pmos w=4u   l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLP2    YN   YP   SLP   VDD  sg13_lv_pmos w=4u   l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLPS    SLP  LATCH_B VDD VDD sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ============================================================================

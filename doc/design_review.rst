@@ -7,13 +7,14 @@ SAR ADC macro: design review findings
 
 The converter plan was reviewed before design work, with concrete cases worked by hand through headroom, range,
 stability, logic sequences and CPU time. A second reading of the plan added five cases on the phase order, tester
-mode, power-down and the offset measurement. Each finding is kept below with the case that fails, its severity, the
+mode, power-down and the offset measurement. A third reading, of the landed first cut probed node by node, added
+findings R10 to R14 on the offset bench, the history memory, stopped time steps, CPU time and tester mode. Each finding is kept below with the case that fails, its severity, the
 fix and the run that covers it. A row marked pending names the part that is not built yet.
 
 2 Findings
 ==========
 
-The table below lists every finding of both readings.
+The table below lists every finding of the three readings.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +105,34 @@ The table below lists every finding of both readings.
      - The bench brackets the threshold with real decisions on both sides, widening until they differ, and prints
        the bound farthest from zero.
      - comparator_offset.
+   * - R10
+     - The offset bench tracked the top plates through a transmission gate of 0.13 um devices, which is nearly off at
+       ss, 1.08 V and -40 C, and left -3.85 and +3.78 mV between the plates at the sampling instant.
+     - high
+     - The bench samples through the macro's own bootstrap_switch pair driven by phase_gen, and prints the plates'
+       error at the sampling instant (sample_error_mv).
+     - comparator_offset at slow.
+   * - R11
+     - Nine full-scale residues held the plates at the rails long enough for the isolation gate, the input pair and
+       the open feedback switches to leak a history-dependent charge, so the fast thresholds fell in two groups.
+     - high
+     - Histories as in real conversions, halving from 0.78 V and 0.26 V. A leak run gave each part's share, and the
+       largest, the feedback T-switch fed by the coupled preamplifier step, was cut with a wider swing clamp.
+     - comparator_offset at fast (drift_mv); the 0.1 mV drift budget is not met.
+   * - R12
+     - A run whose log shows a stopped time step is void, so repeats inside the offset deck did not help, and the
+       converter had no figure at fast.
+     - high
+     - MIM decoupling on VBN and VBP, pad capacitance on the IBIAS pin in every bench that feeds it, no repeats in
+       a deck. The kick at a latch edge is printed and held to 2 mV by a project row.
+     - comparator_resolve (bias_kick); converter at every corner.
+   * - R13
+     - The offset row, the converter and the planted faults together exceed the CI time aim.
+     - high
+     - Six frames an offset sample, faults aimed at short benches, CPU minutes a bench and corner in the README.
+     - The README's CPU table and the time of the final CI run; both CPU budgets are still missed.
+   * - R14
+     - In tester mode, Vin = +0.8 V with TEST_CODE = 0 drives TOPP to 1.34 V and TOPN below VSS.
+     - medium
+     - Tester mode is specified for an input within 0.8 V of the tested DAC level.
+     - Pending: the tester bench on transistors with a frame at that edge.
