@@ -157,6 +157,9 @@ for first, second in [("INP", "INN"), ("GP", "GN"), ("OP1", "ON1"), ("XP", "XN")
 # nets whose Metal4 columns keep a free slot on either side
 QUIET = {"XP", "XN", "YP", "YN", "OP1", "ON1", "GP", "GN"}
 
+# bias lines, whose Metal3 tracks run between supply shields
+BIAS = {"VBN", "VBP"}
+
 PORTS = ["INP", "INN", "VCM", "DEC", "AZ", "AZ_B", "SHORT", "SHORT_B", "ISO",
          "ISO_B", "EQ", "EQ_B", "LATCH", "LATCH_B", "VBN", "VBP", "PD",
          "VDD", "VSS"]
@@ -592,6 +595,9 @@ def main(output):
     # tracks are put between shield tracks on a supply, so that both nets see
     # the same neighbours and not each other. The supply's track is widened
     # to reach the ends of the shields, where they are tied to it.
+    # A bias track is shielded the same way. The bias lines have little
+    # decoupling, and a switching net on the next track, even one slot away,
+    # kicks them by more than the comparator allows.
     tracks = {}
     for key, found in pieces.items():
         units = []
@@ -605,14 +611,15 @@ def main(output):
             units.append([[span(member, found), member] for member in members])
         crossing = [unit for unit in units
                     if len(unit) == 2 and not fits([unit[0][0]], *unit[1][0])]
+        shielded = crossing + [unit for unit in units if unit[0][1][0] in BIAS]
 
         # a channel without a supply takes one from the supply's columns
         row_supply = "VDD" if "VDD" in channel_nets.get((key[0], "sd"), {}) else "VSS"
         supply = next((net for net in ("VSS", "VDD") if (net, "F") in found), row_supply)
-        if crossing and (supply, "F") not in found:
+        if shielded and (supply, "F") not in found:
             units.append([[(-TRACK_MIN // 2, TRACK_MIN // 2), (supply, "F")]])
         shield_span = None
-        if crossing:
+        if shielded:
             reach_x = max(abs(x) for piece in found for x in found[piece] + columns_of(piece))
             edge = snap(reach_x + SHIELD_OVERHANG)
             shield_span = (-edge - PAD // 2, edge + PAD // 2)
@@ -646,21 +653,29 @@ def main(output):
             if piece:
                 assignment[piece] = (number, *interval)
 
-        for unit in crossing:
-            (first_span, first), (second_span, second) = unit
+        # shield, track, shield, and for a pair a second track and shield;
+        # a shield already drawn can serve the next unit as well
+        def shielding(number):
+            return any(row == number for row, _ in shields)
+
+        def shield_free(number):
+            return shielding(number) or free(number, shield_span)
+
+        for unit in shielded:
             number = 0
-            while not all(free(number + index, interval) for index, interval in
-                          enumerate((shield_span, first_span, shield_span,
-                                     second_span, shield_span))):
+            while not (shield_free(number) and all(
+                    free(number + 2 * index + 1, interval) and shield_free(number + 2 * index + 2)
+                    for index, (interval, _) in enumerate(unit))):
                 number += 1
-            for index in (0, 2, 4):
-                take(number + index, shield_span)
-                shields.append((number + index, (supply, "F")))
-            take(number + 1, first_span, first)
-            take(number + 3, second_span, second)
+            for index in range(0, 2 * len(unit) + 1, 2):
+                if not shielding(number + index):
+                    take(number + index, shield_span)
+                    shields.append((number + index, (supply, "F")))
+            for index, (interval, piece) in enumerate(unit):
+                take(number + 2 * index + 1, interval, piece)
 
         for unit in units:
-            if unit in crossing:
+            if unit in shielded:
                 continue
             apart = len(unit) == 1 or fits([unit[0][0]], *unit[1][0])
             groups = [unit] if apart else [[member] for member in unit]
