@@ -49,7 +49,7 @@ convert: all
 # crossings that the sign-off corners leave out
 CROSSINGS       := ff_hot_low,ss_hot_low,ff_wcs,ss_bcs
 CROSSING_BENCHES := comparator_loop comparator_resolve comparator_noise phase_gen \
-                    bootstrap_switch dac_driver powerdown
+                    bootstrap_switch dac_driver powerdown bias
 
 crossings: all
 	$(SIGNOFF) sim mk/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
