@@ -46,6 +46,9 @@ VSS      vss    0  0
 * power-down float to VDD.
 BREF     vdd    ibias  I = 10u*tanh(v(vdd,ibias)/0.05)
 
+* pad, ESD and wiring of the IBIAS pin, as in the other benches that feed it
+CPAD     ibias  0  1p
+
 VCMS     vcms   0  0.55
 RCM      vcms   vcm  1k
 

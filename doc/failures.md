@@ -114,8 +114,8 @@ saturated at the latch edge (YP 1.01 V, YN 0.08 V), so the interpolated threshol
 between zero and the first opposite decision was tens of millivolts wide. The bench now halves a bracket wider than
 0.2 mV with real decisions and prints its far bound. With that, the slow samples that finished in the next two runs
 (signoff sim, comparator_offset, slow, both stopped early) still lay between -4.0 mV and +4.2 mV, so the offset
-storage leaves several millivolts at slow (1.08 V, -40 C). The cause has not been analysed, and the row stays
-pending.
+storage leaves several millivolts at slow (1.08 V, -40 C). The cause was later found in the bench itself (entry
+15).
 
 ## 13 Runs stopped at clock edges
 
@@ -143,3 +143,101 @@ pair was in triode. The cause was the bench. It held the floating top plates at 
 0.4 pA of junction leakage from the isolation PMOS pulled them 0.39 V up. The hold is now 1 GOhm, whose pole with
 the 6.5 pF plate lies far below the 10 kHz start of the integration. The same crossing then gave 0.216 mV, and the
 seven corners of `signoff sim mk/crossings.toml comparator_noise` (schematic) lay between 0.135 and 0.250 mV.
+
+## 15 Offset bench measured its own sampling gate at slow
+
+A transient of the landed offset bench at slow (seeds 2 and 3, history all high, zero test input) ended sampling
+with the plates' common mode still falling from 0.596 V to 0.576 V and their differential at -3.85 mV and +3.78 mV.
+The bench tracked the plates through a transmission gate of 0.13 um devices, which is nearly off at ss, 1.08 V and
+-40 C. The preamplifier then amplified that error as offset, so entry 12 described the bench and not the
+comparator. The bench now samples through the macro's own bootstrap_switch pair, driven by TRK and TRK_B from
+phase_gen, and prints the plates' error at the sampling instant (sample_error_mv). In 20 mismatch samples at slow
+(`signoff sim signoff/adc.toml comparator_offset --corner tt,slow,fast`, schematic, commit 186cdab) that error stayed
+within 0.020 mV, and the thresholds lay between -0.19 and +0.16 mV.
+
+## 16 History memory at fast from the open feedback switches
+
+Nine full-scale residues moved the fast thresholds into two groups near +-0.7 mV. The bench now uses the histories of
+real conversions (all high and all low from 0.78 V between the plates, alternating from 0.26 V, halving every
+cycle), which left a drift of 0.230 mV between the all-high and all-low thresholds at fast without mismatch. One run
+for each leak, with that mechanism switched off (gate current by swigate = 0, subthreshold by a 0.3 V threshold
+shift), gave the shares below.
+
+| Leak | Share of the 0.230 mV |
+|---|---|
+| open feedback T-switches, subthreshold, fed by the coupled preamplifier step (XN at 0.10 V) | 0.074 mV |
+| gain-stage pair, gate-drain overlap with its outputs at the rails | 0.048 mV |
+| isolation NMOS gate over a low top plate (0.9 nA at 0.16 V) | 0.041 mV |
+| isolation PMOS, gate tunnelling and n-well leakage | 0.028 mV |
+| input pair, gate-drain overlap on the cut-off side | 0.007 mV |
+| bootstrapped switch off-leakage | 0.006 mV |
+| junctions and the rest | about 0.026 mV |
+
+The swing clamp across the preamplifier outputs went from 2u to 12u, so its lower VGS limits the step coupled onto
+the gain-stage inputs, and the drift fell to 0.162 mV (schematic, `--samples 0`). On the drawn core with the later
+changes it is 0.156 mV. The architecture's budget of 0.1 mV is not met. The plate part alone is 0.054 mV a
+history and comes mostly from the isolation switches, which cannot shrink without breaking their 1.5 ns pole at
+slow. A boosted isolation gate is the next step.
+
+## 17 Offset at fast above its limit from the latch pairs
+
+With the changes of entries 15 and 16, 20 mismatch samples gave a 3-sigma band of -1.044 to +0.743 mV at fast
+(schematic, commit 186cdab), against the limit of +-1.0 mV. In samples 11 and 17 the gain stage's outputs were
+-11.7 mV and -26.3 mV apart at the tenth latch edge, and the latch still set high, so the regenerative pairs'
+own offset decided. Those pairs were of minimum size (1u and 2u by 0.13u), their mismatch is stored by neither
+offset storage, and at fast it reaches the input divided only by the gain of about 75 before the latch. Attempt 1
+doubled their width and length (2u and 4u by 0.26u), which quarters their area-scaled mismatch variance. The same
+20 samples at fast (`signoff sim signoff/adc.toml comparator_offset --corner fast --schematic`, commit 7cdc7ed) then
+gave a 3-sigma band of -0.67 to +0.61 mV. Two of those runs stopped on the IBIAS node (entry 22), and the two
+samples were repeated by hand with 1 pF of pad capacitance on that pin, which the bench now has.
+
+## 18 Kick on the bias lines
+
+R12 asked for MIM decoupling on VBN and VBP with at most 2 mV of kick at a latch edge. With 0.49 pF on VBN and
+2.4 pF on VBP (VBP can take no more and still settle within 0.3 us at slow) the kick was 2.8 to 5.7 mV. At tt the
+latch edge moved the gain-stage outputs from 0.474 and 0.530 V to 0.010 and 1.180 V, and VBP moved from 606.5 to
+612.3 mV, about 9 fC through the gate overlap of the gain-stage loads (8u/2u). The loads and their bias diode are now
+4u/1u, which gives the same current with half the overlap, and the kick fell to 0.79 to 1.81 mV on the schematic.
+On the first drawn core it was 3.4 to 4.6 mV again. The extraction showed ISO coupled to VBN by 2.74 fF and SHORT_B
+to VBP by 3.14 fF, on neighbouring Metal3 tracks. The bias tracks now run between supply shields, every coupling from
+a switching net to a bias line is below 0.3 fF, and the kick on the drawn core is 0.88 to 1.95 mV (`signoff sim
+signoff/adc.toml comparator_resolve`, commit 250c1d2).
+
+## 19 Overshoot in the bootstrapped switch
+
+At the falling EN edge with a 0.15 V input, GATE reached 1.41 V with IN at 0.151 V, 1.259 V across the oxide of
+XSWITCH and XINPUT at tt. PASS is released at once and rises 0.3 V before HOLD turns XBOTTOM on, and that step
+reaches BOTTOM (about 50 fF) through XTRACK and XPASS, so BOTTOM rose 0.17 V and GATE followed. XDAMP, 96 fF from
+BOTTOM to VSS, takes most of that charge. The boosted devices then stay below VDD at every corner (vmax_switch 1.154
+V at tt, 1.057 V at slow, 1.238 V at fast), with Ron, turn-off and pedestal unchanged. The project row still misses
+by 22 to 38 mV (tt, slow, fast and the four crossings), because it also counts edge overshoots of 15 to 38 mV past
+the rails on HOLD, PASS, RELEASE and BOTTOM, and at slow the bench's own EN inverter, which overshoots VDD by 38 mV.
+Attempts: the long input device of entry 9, and XDAMP here. The row stays pending.
+
+## 20 Autozero loop margin of the drawn core
+
+The first drawn core kept 62.3 deg of phase margin at slow, and with the 12u clamp of entry 16 only 59.6 deg
+(`signoff run signoff/comparator.toml`). The second pole of the loop is set by the series resistance of the feedback
+T-switches into the gain-stage input node. Attempt 1 doubled their length to 1u, which gave 55.5 deg, and was not
+kept. Attempt 2 doubled their width to 1u, which gave 70.8 deg. The larger latch pairs of entry 17 load the gain-stage
+outputs, which are the dominant pole, and keep it at 70.8 deg on the drawn core and 75.2 deg on the schematic.
+
+## 21 Offset bench over its CPU budget
+
+The six-frame offset sample takes 2.5 to 3.3 CPU minutes on the schematic (2.64 at tt, 2.53 at slow, 3.32 at fast,
+polled from /proc during the 20-sample runs of entry 15), against the architecture's 1.5. A frame with the comparator
+removed still took 15.5 of its 25 s, because phase_gen's edges set about 3400 of the 4000 time points. Step caps,
+KLU and more Newton iterations did not help, and a looser trtol of 50 moved the gain-stage output by 0.26 mV, so it
+was not used. The budget stays unmet.
+
+## 22 Time steps still stopping in the converter
+
+With the bias decoupling, the converter at fast ran through for the first time. A stop at tt, 0.37 ns into a falling
+clock edge with "trouble with node ibias", went away with 1 pF of pad capacitance on the IBIAS pin in every bench
+that feeds it, which the real pin has anyway. Other stops remain and name no node. They sit 0.3 to 0.6 ns after a
+clock-ramp corner, with Newton failing at every step size down to 1e-20 s and only CLK moving. Floating stack nodes
+(Q1 and R2 in the comparator, one inside the toggle flip-flop of phase_gen) sit 0.10 to 0.13 V beyond the rails
+there. More Newton iterations, a larger gmin, looser tolerances, other bridge thresholds and delays, and a clock
+source without ramp corners did not remove them. A shunt capacitance of 0.1 fF on every node (cshunt) let one tt run
+finish, but moved the upper codes by up to 9 LSB, so it was not kept. The cause is not found.
+
