@@ -111,7 +111,7 @@ The table below lists every finding of the three readings.
      - high
      - The bench samples through the macro's own bootstrap_switch pair driven by phase_gen, and prints the plates'
        error at the sampling instant (sample_error_mv).
-     - comparator_offset at slow.
+     - comparator_offset at slow (sample_error_mv within 0.02 mV).
    * - R11
      - Nine full-scale residues held the plates at the rails long enough for the isolation gate, the input pair and
        the open feedback switches to leak a history-dependent charge, so the fast thresholds fell in two groups.
@@ -125,7 +125,7 @@ The table below lists every finding of the three readings.
      - high
      - MIM decoupling on VBN and VBP, pad capacitance on the IBIAS pin in every bench that feeds it, no repeats in
        a deck. The kick at a latch edge is printed and held to 2 mV by a project row.
-     - comparator_resolve (bias_kick); converter at every corner.
+     - comparator_resolve (bias_kick, met); the converter and offset runs, which still stop now and then (pending).
    * - R13
      - The offset row, the converter and the planted faults together exceed the CI time aim.
      - high

@@ -239,5 +239,27 @@ clock-ramp corner, with Newton failing at every step size down to 1e-20 s and on
 (Q1 and R2 in the comparator, one inside the toggle flip-flop of phase_gen) sit 0.10 to 0.13 V beyond the rails
 there. More Newton iterations, a larger gmin, looser tolerances, other bridge thresholds and delays, and a clock
 source without ramp corners did not remove them. A shunt capacitance of 0.1 fF on every node (cshunt) let one tt run
-finish, but moved the upper codes by up to 9 LSB, so it was not kept. The cause is not found.
+finish, but moved the upper codes by up to 9 LSB, so it was not kept. In the clean-clone run at commit 40dd874 the
+converter stopped at 17.4 us at tt and at 12.9 us at fast, and 4 of the 60 offset runs stopped, each naming the
+IBIAS node, although that node now carries 1 pF. The offset run of tt sample 12 stops at 296.97 ns every time it is
+repeated. With a pivot threshold of 1e-2 in place of 1e-3, or with gmin at 1e-15, the same deck passed that point,
+but fast sample 5 with the larger pivot threshold stopped earlier than before, at 255 ns. The stops move with any
+small change, as entry 13 found, and the cause is not found. The converter bench now fails plainly when its
+transient ends early, where it printed the last good code again for the missing conversions.
+
+## 23 Offset at slow on the drawn core
+
+The clean-clone run at commit 40dd874 gave a 3-sigma band of -1.34 to +1.19 mV at slow on the drawn core, while the 14
+of 20 schematic samples at slow that finished (`signoff sim signoff/adc.toml comparator_offset --corner slow
+--schematic`, commit 7cdc7ed, six runs stopped as in entry 22) gave -0.32 to +0.33 mV. The three histories' estimates of each slow sample agree within 0.02 mV, and the confirming
+decisions fall beside them, so the offset is already present at the gain-stage output and is not memory or latch
+offset. One frame of slow sample 1 (-0.85 mV) was probed node by node. At the end of the autozero phase the
+preamplifier held -30.1 mV between its outputs, its own offset times its gain. In the tenth bit cycle the
+equalizer, about 15 ns wide at slow, forced that difference to zero, and after its release the outputs returned to
+their stored value with a time constant of about 10 ns (-12.7 mV at 945 ns, -20.7 mV at 951 ns), so several mV were
+still missing at the latch edge at 964.7 ns. The same frame without mismatch showed no such step. So the residual
+offset is proportional to the preamplifier's own offset, and the drawn core's output pole at slow exceeds the
+architecture's 6 ns budget, after the wider swing clamp of entry 16 and the extracted wiring of about 51 fF on each
+preamplifier output. The next attempts are a shorter equalizer pulse at slow and a faster preamplifier output node.
+The row stays pending with one recorded attempt (entry 17).
 
