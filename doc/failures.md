@@ -151,7 +151,10 @@ with the plates' common mode still falling from 0.596 V to 0.576 V and their dif
 The bench tracked the plates through a transmission gate of 0.13 um devices, which is nearly off at ss, 1.08 V and
 -40 C. The preamplifier then amplified that error as offset, so entry 12 described the bench and not the
 comparator. The bench now samples through the macro's own bootstrap_switch pair, driven by TRK and TRK_B from
-phase_gen, and prints the plates' error at the sampling instant (sample_error_mv). In 20 mismatch samples at slow
+phase_gen, and prints the plates' error at the sampling instant (sample_error_mv). The bench input stays at zero, and the
+bottom plates put on the first residue 20 ns after SAMPLE falls, once the sampling switches are open and the
+isolation switches closed. Sampling 0.78 V at the input instead left the plates' own parasitic of about 10 fF charged
+to the input, which moved the tenth residue by -1.25 mV at tt, a gain term of the converter and not an offset. In 20 mismatch samples at slow
 (`signoff sim signoff/adc.toml comparator_offset --corner tt,slow,fast`, schematic, commit 186cdab) that error stayed
 within 0.020 mV, and the thresholds lay between -0.19 and +0.16 mV.
 
