@@ -263,6 +263,9 @@ their stored value with a time constant of about 10 ns (-12.7 mV at 945 ns, -20.
 still missing at the latch edge at 964.7 ns. The same frame without mismatch showed no such step. So the residual
 offset is proportional to the preamplifier's own offset, and the drawn core's output pole at slow exceeds the
 architecture's 6 ns budget, after the wider swing clamp of entry 16 and the extracted wiring of about 51 fF on each
-preamplifier output. The next attempts are a shorter equalizer pulse at slow and a faster preamplifier output node.
-The row stays pending with one recorded attempt (entry 17).
+preamplifier output. A scratch copy of the same frame with the pulse-width resistor of phase_gen cut from 37.5 um to 25 um
+ended the pulse about 5 ns earlier and left -25.0 mV in place of -20.7 mV at 951 ns, which would shrink this
+sample's error by about 40%. That change was not carried into the design, because the fast pulse would fall to about
+3.4 ns against its 3 ns row, and a faster preamplifier output node is needed as well. The row stays pending with one
+recorded attempt (entry 17).
 
