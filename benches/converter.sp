@@ -126,7 +126,8 @@ CCMP     cmp_out 0 10f
 set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
 tran 0.5n 22.1u 0 5n uic
-if vecmax(time) lt 22.1u
+* the last point lies a rounding error below 22.1u, so the test stops short of it
+if vecmax(time) lt 22.09u
   echo "transient stopped before its end"
   quit 1
 end

@@ -29,7 +29,10 @@ signoff/comparator.toml, with DRC in the kit's KLayout deck, LVS by Magic and ne
 Every comparator row and the converter are simulated on that extracted core, and the other blocks as schematics
 without wire loads. Unless a row says otherwise, the figures below were printed by `.ci/run` on a clean clone of
 commit 40dd874 on 2026-12-25, and each is the worst of the corners at which its row is judged (tt, slow and fast
-unless noted).
+unless noted). That run ended SIGNOFF FAIL on signoff/adc.toml only because three rows that stopped were not yet in
+signoff/pending. A second clean-clone `.ci/run` at commit 0c13b3c, with those rows listed, passed in 52 minutes
+(SIGNOFF OPEN on adc, SIGNOFF PASS on comparator) and printed the same figures, except that its converter check
+wrongly refused the finished slow run (failure note 24), which was corrected afterwards.
 
 ![Comparator core layout](doc/comparator_core_layout.png)
 

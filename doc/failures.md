@@ -269,3 +269,12 @@ sample's error by about 40%. That change was not carried into the design, becaus
 3.4 ns against its 3 ns row, and a faster preamplifier output node is needed as well. The row stays pending with one
 recorded attempt (entry 17).
 
+## 24 Converter bench refused its own finished run
+
+The check added to the converter bench after entry 22 compared the last time point with the stop time, 22.1 us. In
+the clean-clone run at commit 0c13b3c the slow corner ran to the end and was still reported as stopped, because the
+last point lies a rounding error below 22.1u (an RC deck of the same length printed 2.21E-05 and still tested as
+less than 22.1u). The test now compares with 22.09 us, after the last read at about 22.01 us. The slow figure of
+0.429 LSB comes from the run at commit 40dd874, before the check existed. The corrected check was run on that RC
+deck only, not in a whole converter run.
+
