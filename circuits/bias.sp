@@ -41,7 +41,7 @@ XCLAMPP  VBP   PD_B  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u      as=0.34p  ad=0.
 
 * Against the latch kickback. VBP takes most, because the gain-stage loads
 * kick it hardest, but it slews from VDD on the 10 uA leg after release, so
-* about 2.4 pF is all it can have for the 0.3 us wake-up at slow.
+* its 2.4 pF is sized for the 0.3 us wake-up at slow (about 0.2 us now).
 XDECN    VBN   VSS   cap_cmim w=18u l=18u
 XDECP    VBP   VDD   cap_cmim w=40u l=40u
 

@@ -197,7 +197,7 @@ samples were repeated by hand with 1 pF of pad capacitance on that pin, which th
 ## 18 Kick on the bias lines
 
 R12 asked for MIM decoupling on VBN and VBP with at most 2 mV of kick at a latch edge. With 0.49 pF on VBN and
-2.4 pF on VBP (VBP can take no more and still settle within 0.3 us at slow) the kick was 2.8 to 5.7 mV. At tt the
+2.4 pF on VBP (with the first-cut 8u/2u diode, VBP could take no more and still settle within 0.3 us at slow) the kick was 2.8 to 5.7 mV. At tt the
 latch edge moved the gain-stage outputs from 0.474 and 0.530 V to 0.010 and 1.180 V, and VBP moved from 606.5 to
 612.3 mV, about 9 fC through the gate overlap of the gain-stage loads (8u/2u). The loads and their bias diode are now
 4u/1u, which gives the same current with half the overlap, and the kick fell to 0.79 to 1.81 mV on the schematic.
