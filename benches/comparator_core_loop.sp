@@ -33,6 +33,8 @@ VISO     isos     0  0
 VISOB    iso_bs   0  {vdd}
 VEQ      eqs      0  0
 VEQB     eq_bs    0  {vdd}
+VGRST    grsts    0  0
+VGRSTB   grst_bs  0  {vdd}
 VLATCH   latchs   0  0
 VLATCHB  latch_bs 0  {vdd}
 VPD      pds      0  0
@@ -45,6 +47,8 @@ RISO     isos     iso     200
 RISOB    iso_bs   iso_b   200
 REQ      eqs      eq      200
 REQB     eq_bs    eq_b    200
+RGRST    grsts    grst    200
+RGRSTB   grst_bs  grst_b  200
 RLATCH   latchs   latch   200
 RLATCHB  latch_bs latch_b 200
 RPD      pds      pd      200
@@ -53,8 +57,8 @@ RPD      pds      pd      200
 * DUT
 * ============================================================================
 
-XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b latch latch_b
-+        vbn vbp pd vdd vss comparator_core
+XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
++        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
 
 * ============================================================================

@@ -30,6 +30,8 @@ VISO     iso     0  0
 VISOB    iso_b   0  {vdd}
 VEQ      eq      0  0
 VEQB     eq_b    0  {vdd}
+VGRST    grst    0  0
+VGRSTB   grst_b  0  {vdd}
 VLATCH   latch   0  0
 VLATCHB  latch_b 0  {vdd}
 VPD      pd      0  0
@@ -40,8 +42,8 @@ VON      on      0  {vdd}
 * ============================================================================
 
 XBIAS    ibias vbn vbp pd vdd vss bias
-XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b latch latch_b
-+        vbn vbp pd vdd vss comparator_core
+XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
++        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
 
 * ============================================================================

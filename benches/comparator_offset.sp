@@ -107,11 +107,11 @@ CTOPN    topn   botn {ctop}
 
 XBIAS    ibias vbn vbp pd vdd vss bias
 XPHASE   clk sample conv pd az az_b short short_b trk trk_b iso iso_b eq eq_b
-+        latch latch_b vdd vss phase_gen
++        grst grst_b latch latch_b vdd vss phase_gen
 XSWP     inp topp trk trk_b vdd vss bootstrap_switch
 XSWN     inn topn trk trk_b vdd vss bootstrap_switch
-XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b latch latch_b
-+        vbn vbp pd vdd vss comparator_core
+XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
++        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
 
 * ============================================================================

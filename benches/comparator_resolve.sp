@@ -76,9 +76,9 @@ XTRNP    inn  trk_b topn vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68
 
 XBIAS    ibias vbn vbp pd vdd vss bias
 XPHASE   clk sample conv pd az az_b short short_b trk trk_b iso iso_b eq eq_b
-+        latch latch_b vdd vss phase_gen
-XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b latch latch_b
-+        vbn vbp pd vdd vss comparator_core
++        grst grst_b latch latch_b vdd vss phase_gen
+XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
++        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
 
 * ============================================================================

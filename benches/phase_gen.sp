@@ -52,7 +52,7 @@ RPD      pds    pd   {rlog}
 * ============================================================================
 
 XDUT     clk sample conv pd az az_b short short_b trk trk_b iso iso_b equal equal_b
-+        latch latch_b vdd vss phase_gen
++        grst grst_b latch latch_b vdd vss phase_gen
 
 * comparator switch gates and the two bootstrapped switches, with wiring
 CLAZ     az      0  10f
@@ -65,6 +65,8 @@ CLISO    iso     0  40f
 CLISOB   iso_b   0  50f
 CLEQ     equal   0  20f
 CLEQB    equal_b 0  30f
+CLGR     grst    0  10f
+CLGRB    grst_b  0  15f
 CLLAT    latch   0  20f
 CLLATB   latch_b 0  20f
 
@@ -79,7 +81,7 @@ CLLATB   latch_b 0  20f
 .control
 set num_threads=1
 save v(az) v(az_b) v(short) v(short_b) v(trk) v(trk_b) v(iso) v(iso_b)
-+    v(equal) v(equal_b) v(latch) v(latch_b) v(vdd) i(vdd)
++    v(equal) v(equal_b) v(grst) v(grst_b) v(latch) v(latch_b) v(vdd) i(vdd)
 
 let tck    = 83.333e-9
 let tstart = 5e-9
@@ -117,6 +119,22 @@ let gap1 = min(ter - tlf, tlr - tef)
 let gap2 = min(ter2 - tlf2, tlr2 - tef2)
 let eq_latch_gap_ns = 1e9*min(gap1, gap2)
 
+* gain-stage reset of the same two bit cycles: it must close no later than
+* EQ, stay closed after EQ opens, and open well before LATCH
+meas tran trr  when v(grst)=$&vh rise=1 from=$&tlf
+meas tran trf  when v(grst)=$&vh fall=1 from=$&tlf
+meas tran trr2 when v(grst)=$&vh rise=1 from=$&tlf2
+meas tran trf2 when v(grst)=$&vh fall=1 from=$&tlf2
+let lead1 = ter - trr
+let lead2 = ter2 - trr2
+let reset_lead_ns  = 1e9*min(lead1, lead2)
+let hold1 = trf - tef
+let hold2 = trf2 - tef2
+let reset_hold_ns  = 1e9*min(hold1, hold2)
+let rgap1 = tlr - trf
+let rgap2 = tlr2 - trf2
+let reset_latch_gap_ns = 1e9*min(rgap1, rgap2)
+
 * largest EQ after the clock edge that ends frame A while CONV falls
 let tend_a = tstart + 13*tck
 let tend_b = tend_a + 20n
@@ -125,7 +143,7 @@ meas tran eq_runt_v max v(equal) from=$&tend_a to=$&tend_b
 * output edges in power-down, counted as total swing over VDD
 let tpd_a = tstart + 14*tck + 80n
 let swing = 0
-foreach node az az_b short short_b trk trk_b iso iso_b equal equal_b latch latch_b
+foreach node az az_b short short_b trk trk_b iso iso_b equal equal_b grst grst_b latch latch_b
   let slope = abs(deriv(v($node)))
   meas tran tv integ slope from=$&tpd_a to=$&tend
   let swing = swing + tv
@@ -141,6 +159,9 @@ echo "phase_gen_order_ns = $&phase_gen_order_ns"
 echo "eq_width_ns = $&eq_width_ns"
 echo "eq_width_max_ns = $&eq_width_max_ns"
 echo "eq_latch_gap_ns = $&eq_latch_gap_ns"
+echo "reset_lead_ns = $&reset_lead_ns"
+echo "reset_hold_ns = $&reset_hold_ns"
+echo "reset_latch_gap_ns = $&reset_latch_gap_ns"
 echo "pd_toggles = $&pd_toggles"
 echo "idd_pd_na = $&idd_pd_na"
 .endc

@@ -6,7 +6,7 @@
 * diffusions are 0.34 um long, so as = ad = 0.34u * W and ps = pd = 2 * (W + 0.34u).
 
 .subckt comparator_core INP INN VCM DEC AZ AZ_B SHORT SHORT_B ISO ISO_B EQ EQ_B
-+ LATCH LATCH_B VBN VBP PD VDD VSS
++ GRST GRST_B LATCH LATCH_B VBN VBP PD VDD VSS
 
 * ============================================================================
 * Input isolation and autozero short
@@ -29,17 +29,22 @@ XSHNP    GN   SHORT_B VCM VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68
 * Preamplifier
 * ============================================================================
 
-* pair in moderate inversion, VGS about 0.35 V at slow leaves 0.2 V for the tail
-XM1      ON1  GP   TAIL  VSS  sg13_lv_nmos w=20u  l=1u   ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM2      OP1  GN   TAIL  VSS  sg13_lv_nmos w=20u  l=1u   ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* Pair in moderate inversion, VGS about 0.37 V at slow leaves 0.18 V for the
+* tail. 24 um rather than 20 raises gm/Id enough to hold a gain of 4 at fast.
+XM1      ON1  GP   TAIL  VSS  sg13_lv_nmos w=24u  l=1u   ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM2      OP1  GN   TAIL  VSS  sg13_lv_nmos w=24u  l=1u   ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
-* tail, 1.5 bias units (15 uA), and its power-down switch
-XMT      TAIL VBN  TAILS VSS  sg13_lv_nmos w=6u   l=2u   ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Tail, 3 bias units (30 uA), and its power-down switch. Twice the first
+* cut's current into loads of about half the resistance keeps the gain and
+* halves the output pole (failure note 25).
+XMT      TAIL VBN  TAILS VSS  sg13_lv_nmos w=12u  l=2u   ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMTS     TAILS PD_B VSS  VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* loads, about 53 kOhm for a gain of 8 at typical
-XRL1     VDD  ON1  VSS  rhigh w=0.5u l=19.5u
-XRL2     VDD  OP1  VSS  rhigh w=0.5u l=19.5u
+* Loads, about 29 kOhm at typical for a gain of about 7. At slow (wcs,
+* -40 C) they drop 0.7 V, which leaves the pair 0.2 V of VDS, 0.1 V above
+* its VDSAT, and the output pole at 4.5 ns; at 19.5 um it was 6.7 ns.
+XRL1     VDD  ON1  VSS  rhigh w=0.5u l=10.5u
+XRL2     VDD  OP1  VSS  rhigh w=0.5u l=10.5u
 
 * Swing clamp. A saturated preamplifier pulls one gain-stage input down by
 * its output step, and the open NMOS of that side's feedback T-switch then
@@ -86,9 +91,13 @@ XFN1     XN   AZ   TN    VSS  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.
 XFN2     TN   AZ   YP    VSS  sg13_lv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN3     TN   AZ_B VCM  VSS  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* reset, held with the equalizer
-XRSN     YP   EQ   YN    VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRSP     YP   EQ_B YN  VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Reset, closed with the equalizer and held for a while after it opens.
+* The gain stage integrates its input over the rest of the bit cycle, so
+* the preamplifier's return from the short to its stored offset would
+* otherwise leave a part of the preamplifier's own offset in every
+* decision (failure note 25).
+XRSN     YP   GRST   YN  VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRSP     YP   GRST_B YN  VDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ============================================================================
 * Regeneration in the latch phase

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt phase_gen CLK SAMPLE CONV PD AZ AZ_B SHORT SHORT_B TRK TRK_B ISO ISO_B
-+ EQ EQ_B LATCH LATCH_B VDD VSS
++ EQ EQ_B GRST GRST_B LATCH LATCH_B VDD VSS
 
 * ============================================================================
 * Power-down gating
@@ -88,6 +88,18 @@ XBW      tglw   tw1           VDD VSS sg13g2_buf_1
 
 XEQX     eqx    tgll   tglw   VDD VSS sg13g2_xor2_1
 XEQB     eqbn   convg  eqx    VDD VSS sg13g2_nand2_1
+
+* The gain-stage reset closes with EQ and opens one more RC delay later,
+* about three quarters of the pulse width (56 squares into the same MIM
+* capacitor), while the preamplifier returns from the short to its stored
+* offset. At slow that return has a time constant of about 6 ns, and the
+* gain stage integrates whatever it sees once released (failure note 25).
+XRR      tglw   tr1    VSS    rhigh w=0.5u l=28u
+XCR      tr1    VSS           cap_cmim w=8u l=8u
+XBR      tglr   tr1           VDD VSS sg13g2_buf_1
+
+XRSX     rsx    tgll   tglr   VDD VSS sg13g2_xor2_1
+XRSB     rsbn   convg  rsx    VDD VSS sg13g2_nand2_1
 XLATN    latn   clkg   convgb VDD VSS sg13g2_nor2_1
 
 * ============================================================================
@@ -114,6 +126,10 @@ XISOBO   ISO_B  isoi          VDD VSS sg13g2_inv_2
 XEQI     eqi    eqbn          VDD VSS sg13g2_inv_1
 XEQ      EQ     eqbn          VDD VSS sg13g2_inv_1
 XEQBO    EQ_B   eqi           VDD VSS sg13g2_inv_1
+
+XGRI     grsi   rsbn          VDD VSS sg13g2_inv_1
+XGR      GRST   rsbn          VDD VSS sg13g2_inv_1
+XGRB     GRST_B grsi          VDD VSS sg13g2_inv_1
 
 XLATI    lati   latn          VDD VSS sg13g2_inv_1
 XLAT     LATCH  lati          VDD VSS sg13g2_inv_1

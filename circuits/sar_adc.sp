@@ -17,7 +17,7 @@ XLOGIC   CLK RST_N PD START TEST_EN TC9 TC8 TC7 TC6 TC5 TC4 TC3 TC2 TC1 TC0 DEC
 +        DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 DVDD DVSS sar_logic
 
 XPHASE   CLK SAMPLE CONV PD AZ AZ_B SHORT SHORT_B TRK TRK_B ISO ISO_B EQ EQ_B
-+        LATCH LATCH_B VDD VSS phase_gen
++        GRST GRST_B LATCH LATCH_B VDD VSS phase_gen
 
 XBIAS    IBIAS VBN VBP PD VDD VSS bias
 
@@ -41,7 +41,7 @@ XDACN    TOPN BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VSS cdac
 * Comparator
 * ============================================================================
 
-XCOMP    TOPP TOPN VCM DEC AZ AZ_B SHORT SHORT_B ISO ISO_B EQ EQ_B LATCH LATCH_B
-+        VBN VBP PD VDD VSS comparator_core
+XCOMP    TOPP TOPN VCM DEC AZ AZ_B SHORT SHORT_B ISO ISO_B EQ EQ_B GRST GRST_B
++        LATCH LATCH_B VBN VBP PD VDD VSS comparator_core
 
 .ends sar_adc

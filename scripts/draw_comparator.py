@@ -22,13 +22,13 @@ DEVICES = {
     "XSHPP":  ("pmos", "2u",   "0.5u",  1, "GP",   "SHORT_B", "VCM"),
     "XSHNN":  ("nmos", "1u",   "0.5u",  1, "GN",   "SHORT",   "VCM"),
     "XSHNP":  ("pmos", "2u",   "0.5u",  1, "GN",   "SHORT_B", "VCM"),
-    "XM1A":   ("nmos", "10u",  "1u",    2, "ON1",  "GP",      "TAIL"),
-    "XM1B":   ("nmos", "10u",  "1u",    2, "ON1",  "GP",      "TAIL"),
-    "XM2A":   ("nmos", "10u",  "1u",    2, "OP1",  "GN",      "TAIL"),
-    "XM2B":   ("nmos", "10u",  "1u",    2, "OP1",  "GN",      "TAIL"),
-    "DUMA":   ("nmos", "10u",  "1u",    2, "VSS",  "VSS",     "VSS"),
-    "DUMB":   ("nmos", "10u",  "1u",    2, "VSS",  "VSS",     "VSS"),
-    "XMT":    ("nmos", "6u",   "2u",    3, "TAIL", "VBN",     "TAILS"),
+    "XM1A":   ("nmos", "12u",  "1u",    2, "ON1",  "GP",      "TAIL"),
+    "XM1B":   ("nmos", "12u",  "1u",    2, "ON1",  "GP",      "TAIL"),
+    "XM2A":   ("nmos", "12u",  "1u",    2, "OP1",  "GN",      "TAIL"),
+    "XM2B":   ("nmos", "12u",  "1u",    2, "OP1",  "GN",      "TAIL"),
+    "DUMA":   ("nmos", "12u",  "1u",    2, "VSS",  "VSS",     "VSS"),
+    "DUMB":   ("nmos", "12u",  "1u",    2, "VSS",  "VSS",     "VSS"),
+    "XMT":    ("nmos", "12u",  "2u",    6, "TAIL", "VBN",     "TAILS"),
     "XMTS":   ("nmos", "4u",   "0.13u", 1, "TAILS", "PD_B",   "VSS"),
     "XCLA":   ("nmos", "12u",  "0.5u",  1, "OP1",  "OP1",     "ON1"),
     "XCLB":   ("nmos", "12u",  "0.5u",  1, "ON1",  "ON1",     "OP1"),
@@ -46,10 +46,10 @@ DEVICES = {
     "XFN1":   ("nmos", "1u",   "0.5u",  1, "XN",   "AZ",      "TN"),
     "XFN2":   ("nmos", "1u",   "0.5u",  1, "TN",   "AZ",      "YP"),
     "XFN3":   ("nmos", "0.5u", "0.5u",  1, "TN",   "AZ_B",    "VCM"),
-    "XRSNA":  ("nmos", "0.5u", "0.13u", 1, "YP",   "EQ",      "YN"),
-    "XRSNB":  ("nmos", "0.5u", "0.13u", 1, "YN",   "EQ",      "YP"),
-    "XRSPA":  ("pmos", "1u",   "0.13u", 1, "YP",   "EQ_B",    "YN"),
-    "XRSPB":  ("pmos", "1u",   "0.13u", 1, "YN",   "EQ_B",    "YP"),
+    "XRSNA":  ("nmos", "0.5u", "0.13u", 1, "YP",   "GRST",    "YN"),
+    "XRSNB":  ("nmos", "0.5u", "0.13u", 1, "YN",   "GRST",    "YP"),
+    "XRSPA":  ("pmos", "1u",   "0.13u", 1, "YP",   "GRST_B",  "YN"),
+    "XRSPB":  ("pmos", "1u",   "0.13u", 1, "YN",   "GRST_B",  "YP"),
     "XMLN1":  ("nmos", "2u",   "0.26u", 1, "YP",   "YN",      "SLN"),
     "XMLN2":  ("nmos", "2u",   "0.26u", 1, "YN",   "YP",      "SLN"),
     "XMLNSA": ("nmos", "1u",   "0.13u", 1, "SLN",  "LATCH",   "VSS"),
@@ -108,8 +108,8 @@ DEVICES = {
 # upright with its first terminal at the top, and a capacitor's first
 # terminal is its top plate
 PASSIVES = {
-    "XRL1":   ("rhigh", "0.5u", "19.5u", "VDD", "ON1"),
-    "XRL2":   ("rhigh", "0.5u", "19.5u", "VDD", "OP1"),
+    "XRL1":   ("rhigh", "0.5u", "10.5u", "VDD", "ON1"),
+    "XRL2":   ("rhigh", "0.5u", "10.5u", "VDD", "OP1"),
     "XCOFP":  ("cmim",  "10u",  "10u",   "XP",  "OP1"),
     "XCOFN":  ("cmim",  "10u",  "10u",   "XN",  "ON1"),
 }
@@ -161,8 +161,8 @@ QUIET = {"XP", "XN", "YP", "YN", "OP1", "ON1", "GP", "GN"}
 BIAS = {"VBN", "VBP"}
 
 PORTS = ["INP", "INN", "VCM", "DEC", "AZ", "AZ_B", "SHORT", "SHORT_B", "ISO",
-         "ISO_B", "EQ", "EQ_B", "LATCH", "LATCH_B", "VBN", "VBP", "PD",
-         "VDD", "VSS"]
+         "ISO_B", "EQ", "EQ_B", "GRST", "GRST_B", "LATCH", "LATCH_B", "VBN",
+         "VBP", "PD", "VDD", "VSS"]
 
 # ============================================================================
 # Layers and rules, nm
