@@ -28,9 +28,9 @@ XSRC1     iref     iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p 
 XSRC2     isrc     iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 VIBIAS    isrc     ibias    0
 
-* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
-* the macro's 50 fF between the source's drain and the pin switch, and the
-* time step of the converter benches collapsed on that node.
+* Pad, ESD and wiring of the IBIAS pin, about 1 pF on a real pin. (ngspice's
+* reports of trouble on this node named only the first node of the list
+* that no source fixes; the stops had another cause, failure note 26.)
 CPAD      ibias    0        1p
 
 VPD       pd_src   0        PWL(0 {vdd} {release} {vdd} {release+edge} 0 {again} 0 {again+edge} {vdd})

@@ -128,7 +128,12 @@ set tlfrom = 943n
 set tstopl = 968n
 set tread  = 1004n
 set tstopd = 1005n
-set tmax   = 10n
+
+* Largest time step. A step of about 1 ns that starts just before a logic
+* edge inside phase_gen or the comparator can throw Newton's iterate to
+* thousands of volts, where the kit's PSP model returns NaN, and ngspice
+* never recovers from a NaN iterate (failure note 26).
+set tmax   = 0.25n
 
 * test value of the slope frame at the bottom plates, then the half-width
 * of the confirming bracket between the plates and its widening limit

@@ -88,7 +88,10 @@ CDEC     dec    0  5f
 .control
 set num_threads=1
 save v(clk) v(dec) v(vdd) v(latch) v(vbn) v(vbp)
-tran 0.2n 0.54u
+* The largest step is 0.25 ns: a step of about 1 ns that starts just before
+* a logic edge can throw Newton's iterate to thousands of volts, where the
+* kit's PSP model returns NaN and the run stops (failure note 26).
+tran 0.2n 0.54u 0 0.25n
 
 meas tran vsup find v(vdd) at=1n
 let vh = 0.5*vsup

@@ -39,9 +39,9 @@ IREF     iref   0  10u
 XSRC1    iref   iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XSRC2    ibias  iref vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
-* the macro's 50 fF between the source's drain and the pin switch, and the
-* time step collapsed on that node at clock edges.
+* Pad, ESD and wiring of the IBIAS pin, about 1 pF on a real pin. (ngspice's
+* reports of trouble on this node named only the first node of the list
+* that no source fixes; the stops had another cause, failure note 26.)
 CPAD     ibias  0  1p
 
 * references and common mode
@@ -125,7 +125,10 @@ CCMP     cmp_out 0 10f
 .control
 set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
-tran 0.5n 22.1u 0 5n uic
+* The largest step is 0.25 ns: a step of about 1 ns that starts just before
+* a logic edge can throw Newton's iterate to thousands of volts, where the
+* kit's PSP model returns NaN and the run stops (failure note 26).
+tran 0.25n 22.1u 0 0.25n uic
 * the last point lies a rounding error below 22.1u, so the test stops short of it
 if vecmax(time) lt 22.09u
   echo "transient stopped before its end"

@@ -70,9 +70,6 @@ CLGRB    grst_b  0  15f
 CLLAT    latch   0  20f
 CLLATB   latch_b 0  20f
 
-* Sparse's default pivot threshold fails at ss, 1.08 V and -40 C on this
-* many kit cells (timestep too small at a clock edge), so it is lowered.
-.option pivrel=1e-5
 
 * ============================================================================
 * Control
@@ -86,7 +83,10 @@ save v(az) v(az_b) v(short) v(short_b) v(trk) v(trk_b) v(iso) v(iso_b)
 let tck    = 83.333e-9
 let tstart = 5e-9
 let tend   = tstart + 17*tck
-tran 0.5n $&tend
+* The largest step is 0.25 ns: a step of about 1 ns that starts just before
+* a logic edge can throw Newton's iterate to thousands of volts, where the
+* kit's PSP model returns NaN and the run stops (failure note 26).
+tran 0.25n $&tend 0 0.25n
 
 meas tran vsup find v(vdd) at=1n
 let vh = 0.5*vsup

@@ -31,9 +31,9 @@ XSRC1    iref   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=
 XSRC2    isrc   iref vddb vddb sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 VIBIAS   isrc   ibias 0
 
-* Pad, ESD and wiring of the IBIAS pin. Without it the pin node holds only
-* the macro's 50 fF between the source's drain and the pin switch, and the
-* time step collapsed on that node at clock edges.
+* Pad, ESD and wiring of the IBIAS pin, about 1 pF on a real pin. (ngspice's
+* reports of trouble on this node named only the first node of the list
+* that no source fixes; the stops had another cause, failure note 26.)
 CPAD     ibias  0  1p
 
 VREFP    refps  0  0.8
@@ -84,7 +84,10 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 .control
 set num_threads=1
 save i(vdda) i(vrefp) i(vibias)
-tran 0.5n 1u uic
+* The largest step is 0.25 ns: a step of about 1 ns that starts just before
+* a logic edge can throw Newton's iterate to thousands of volts, where the
+* kit's PSP model returns NaN and the run stops (failure note 26).
+tran 0.25n 1u 0 0.25n uic
 
 * last half microsecond, after the start-up edges
 meas tran ivdd  avg i(vdda)   from=0.5u to=1u
