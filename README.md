@@ -27,88 +27,92 @@ bench current. The SAR control is SystemVerilog, co-simulated in ngspice through
 The comparator core is drawn by scripts/draw_comparator.py (figure below) and signed off in its own configuration,
 signoff/comparator.toml, with DRC in the kit's KLayout deck, LVS by Magic and netgen, and capacitance extraction.
 Every comparator row and the converter are simulated on that extracted core, and the other blocks as schematics
-without wire loads. Unless a row says otherwise, the figures below were printed by `.ci/run` on a clean clone of
-commit 40dd874 on 2026-12-25, and each is the worst of the corners at which its row is judged (tt, slow and fast
-unless noted). That run ended SIGNOFF FAIL on signoff/adc.toml only because three rows that stopped were not yet in
-signoff/pending. A second clean-clone `.ci/run` at commit 0c13b3c, with those rows listed, passed in 52 minutes
-(SIGNOFF OPEN on adc, SIGNOFF PASS on comparator) and printed the same figures, except that its converter check
-wrongly refused the finished slow run (failure note 24), which was corrected afterwards.
+without wire loads. The figures below come from `signoff sim` runs of the benches of each row on commit 6c2367b
+(2026-12-25) or on its working tree, whose later changes touched only comments, documents and signoff/pending, and
+each is the worst of the corners at which its row is judged (tt, slow and fast unless noted). The slow offset
+samples and the converter at tt ran in a copy of that commit whose offset and converter decks differed only in a
+comment. `signoff run` uses the same decks, netlists and mismatch seeds.
 
 ![Comparator core layout](doc/comparator_core_layout.png)
 
-The drawn core is summarized in the table below.
+The drawn core is summarized in the table below (`signoff run signoff/comparator.toml`).
 
 | Item | Result |
 |---|---|
-| size | 69.4 um x 107.8 um, 7482 um2 |
+| size | 77.7 um x 99.7 um, 7742 um2 |
 | DRC, kit deck with its maximal rule set | no error |
-| LVS | match, 102 devices |
-| extracted wiring capacitance | 929 fF |
-| comparator_core_loop (own bias, drawn core alone) | 70.8 deg at slow, 83.9 at tt, 88.8 at fast |
+| LVS | match, 83 devices and 21 ports |
+| extracted wiring capacitance | 944 fF |
+| comparator_core_loop (own bias, drawn core alone) | 72.9 deg at slow, 84.4 at tt, 89.5 at fast |
 
 The specification's rows and the project's rows are listed below.
 
 | Row | Limit | Worst figure | At | From | Status |
 |---|---|---|---|---|---|
-| comparator_offset (mean and 3 sigma, 20 samples) | within ±1.0 mV | -1.34 to +1.19 mV at slow | tt, slow, fast | extracted | open |
-| comparator_resolve | ≤ 41.7 ns | 7.30 ns | slow | extracted | met |
-| comparator_noise | ≤ 0.3 mV | 0.147 mV | fast | extracted | met |
-| comparator_loop | ≥ 60 deg | 70.7 deg | slow | extracted | met |
-| converter_inl_tt | ≤ 1.0 LSB | no figure, stopped at 17.4 us | tt | extracted | open |
-| converter_inl | ≤ 2.0 LSB | 0.429 LSB at slow, no figure at tt and fast | tt, slow, fast | extracted | open |
-| power | ≤ 300 uW | analog part only, from a stopped run | tt | schematic | open |
-| powerdown_current | ≤ 5 uA | 0.682 uA | fast | schematic | met |
-| bias_kick (project) | ≤ 2 mV | 1.95 mV | fast | extracted | met |
+| comparator_offset (mean and 3 sigma, 20 samples) | within ±1.0 mV | -0.75 to +0.73 mV | fast | extracted | met |
+| comparator_resolve | ≤ 41.7 ns | 7.45 ns | slow | extracted | met |
+| comparator_noise | ≤ 0.3 mV | 0.148 mV | fast | extracted | met |
+| comparator_loop | ≥ 60 deg | 72.8 deg | slow | extracted | met |
+| converter_inl_tt | ≤ 1.0 LSB | 0.464 LSB | tt | extracted | met |
+| converter_inl | ≤ 2.0 LSB | 0.464 LSB | tt (slow 0.393, fast 0.000) | extracted | met |
+| power | ≤ 300 uW | analog part 98.3 uW, logic part not built | tt | extracted | open |
+| powerdown_current | ≤ 5 uA | 0.733 uA | fast | extracted | met |
+| bias_kick (project) | ≤ 2 mV | 1.86 mV | fast | extracted | met |
 | bias_wake (project) | ≤ 300 ns | 199 ns | slow | schematic | met |
 | bias_powerdown (project) | ≤ 2 uA | 0.095 uA | fast | schematic | met |
 | bootstrap_ron (project) | ≤ 1000 ohm | 236 ohm | slow | schematic | met |
 | bootstrap_stress (project) | ≥ 0 mV | -38.2 mV | slow | schematic | open |
 | dac_driver_tau (project) | ≤ 2 ns | 0.906 ns | slow | schematic | met |
 | phase_gen_order (project) | ≥ 1 ns | 1.73 ns | fast | schematic | met |
-| phase_gen_eq_width (project) | ≥ 3 ns | 5.15 ns | fast | schematic | met |
-| phase_gen_eq_latch_gap (project) | ≥ 0.3 ns | 0.86 ns | fast | schematic | met |
+| phase_gen_eq_width (project) | ≥ 3 ns | 5.17 ns | fast | schematic | met |
+| phase_gen_eq_latch_gap (project) | ≥ 0.3 ns | 0.88 ns | fast | schematic | met |
+| phase_gen_reset_hold (project) | ≥ 2 ns | 3.85 ns | fast | schematic | met |
+| phase_gen_reset_latch_gap (project) | ≥ 5 ns | 12.2 ns | slow | schematic | met |
 | phase_gen_pd_toggles (project) | 0 | 0 | all | schematic | met |
 
 The offset bench samples through the macro's own bootstrapped switches and runs the three histories of real
-conversions. Its figures on the drawn core are given below, from 20 samples a corner. Four runs stopped with a time
-step too small (failure note 22) and are left out of the band. The slow band misses the limit because the
-preamplifier's stored offset has not returned from the equalizer pulse by the latch edge (failure note 23).
+conversions. Its figures on the drawn core are given below, from 20 samples a corner, every one of which gave a
+value. Two changes closed the slow corner (failure note 25): the preamplifier runs at twice the current into loads
+of about half the resistance, and a new phase, GRST, holds the gain-stage reset for one more RC delay after the
+equalizer opens, so that the gain stage no longer integrates the preamplifier's return to its stored offset. The
+time step of every deck that simulates phase_gen with the comparator is capped at 0.25 ns, which removed the stopped
+runs (failure note 26). The history drift at fast, 0.112 mV, stays above the architecture's budget of 0.1 mV
+(signoff/pending).
 
-| Corner | Samples with a value | 3-sigma band | Samples | Largest sampling error | Largest history drift |
-|---|---|---|---|---|---|
-| tt | 19 | -0.66 to +0.54 mV | -0.39 to +0.24 mV | 0.029 mV | 0.013 mV |
-| slow | 18 | -1.34 to +1.19 mV | -0.85 to +0.64 mV | 0.019 mV | 0.020 mV |
-| fast | 19 | -0.71 to +0.71 mV | -0.40 to +0.32 mV | 0.024 mV | 0.167 mV |
+| Corner | 3-sigma band | Samples | Largest sampling error | Largest history drift |
+|---|---|---|---|---|
+| tt | -0.56 to +0.51 mV | -0.28 to +0.24 mV | 0.051 mV | 0.076 mV |
+| slow | -0.67 to +0.60 mV | -0.32 to +0.32 mV | 0.035 mV | 0.091 mV |
+| fast | -0.75 to +0.73 mV | -0.35 to +0.37 mV | 0.038 mV | 0.112 mV |
 
-The converter stopped with a time step too small at tt (17.4 us, during the seventh conversion) and at fast (12.9
-us, during the fifth), so neither corner has an error figure. The conversions that finished gave the codes below,
-which lie on the codes of the earlier whole run at tt (19, 160, 300, 441, 582, 722, 863, 1003, error 0.452 LSB,
-commit 1a4fb59) within 1 LSB. The slow corner ran through, with an error of 0.429 LSB from the best-fit line (offset
--0.40 LSB, gain error 1.27%).
+The converter converts the eight inputs below at every corner. The error is the largest distance of a code from the
+best-fit line; at fast the codes rise in steps of exactly 141.
 
 | Input (V) | Code at tt | Code at slow | Code at fast |
 |---|---|---|---|
-| -0.7600 | 18 | 19 | 18 |
+| -0.7600 | 19 | 19 | 18 |
 | -0.5429 | 159 | 160 | 159 |
 | -0.3258 | 300 | 300 | 300 |
 | -0.1087 | 441 | 441 | 441 |
-| 0.1084 | 582 | 582 | none |
-| 0.3255 | 723 | 723 | none |
-| 0.5426 | none | 863 | none |
-| 0.7597 | none | 1004 | none |
+| 0.1084 | 582 | 582 | 582 |
+| 0.3255 | 723 | 722 | 723 |
+| 0.5426 | 863 | 863 | 864 |
+| 0.7597 | 1004 | 1004 | 1005 |
+| offset, gain error | -0.53 LSB, 1.32% | -0.53 LSB, 1.25% | -0.40 LSB, 1.48% |
+| error from the best-fit line | 0.464 LSB | 0.393 LSB | 0.000 LSB |
 
 The planted faults are listed below. Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| short_preamp_load | preamplifier loads entered as 1.95 um of rhigh in place of 19.5 um, in netlist and layout alike | comparator_noise, 0.90 mV at fast |
+| short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.91 mV at fast |
 | gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC (M1.b) |
 
 ## 3 Crossing corners
 
 Each block's shortest benches were run once more at the crossings that the specification's ranges allow beyond the
 three sign-off corners, by `make crossings` (signoff/adc.toml with the corners of mk/crossings.toml, drawn
-comparator core) at commit 40dd874. The corners and the worst figure of each row are given below.
+comparator core) at commit 6c2367b. The corners and the worst figure of each row are given below.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -119,44 +123,44 @@ comparator core) at commit 40dd874. The corners and the worst figure of each row
 
 | Row | Worst figure | At | Status |
 |---|---|---|---|
-| comparator_resolve | 7.81 ns | ss_hot_low | met |
-| comparator_noise | 0.161 mV | ff_hot_low | met |
-| comparator_loop | 71.3 deg | ss_bcs | met |
-| bias_kick | 1.59 mV | ff_hot_low | met |
+| comparator_resolve | 7.90 ns | ss_hot_low | met |
+| comparator_noise | 0.162 mV | ff_hot_low | met |
+| comparator_loop | 73.4 deg | ss_bcs | met |
+| bias_kick | 1.52 mV | ff_wcs | met |
 | bias_wake | 224 ns | ss_hot_low | met |
 | bias_powerdown | 0.095 uA | ff_wcs | met |
-| powerdown_current | 0.682 uA | ff_wcs | met |
+| powerdown_current | 0.733 uA | ff_wcs | met |
 | bootstrap_ron | 253 ohm | ss_bcs | met |
 | bootstrap_stress | -38.2 mV | ss_bcs | missed, as at slow |
 | dac_driver_tau | 0.846 ns | ss_hot_low | met |
-| phase_gen rows | order 1.87 ns, EQ 5.18 ns, gap 0.86 ns, no toggle | ff_hot_low, ff_wcs | met |
+| phase_gen rows | order 1.86 ns, EQ 5.21 ns, EQ gap 0.88 ns, reset hold 3.89 ns, reset gap 20.5 ns, no toggle | ff_hot_low, ff_wcs, ss_hot_low | met |
 
-The first of these runs found the noise bench's own top-plate hold failing at ss_hot_low (failure note 14), which
-was mended in the bench. No block failed there otherwise, so no crossing is kept as a row of its own.
+No block failed at these corners, so no crossing is kept as a row of its own.
 
 ## 4 Run time
 
-Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below, from the clean-clone
-run at commit 40dd874 unless noted. The offset bench runs 20 samples a corner, and its figure is a sample's.
+Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below, from the runs named
+in section 2 unless noted. The offset bench runs 20 samples a corner, and its figure is a sample's.
 
 | Bench | Minutes at tt | at slow | at fast |
 |---|---|---|---|
-| comparator_offset, a sample (drawn core) | 4.4 | 4.8 | 4.4 |
-| comparator_resolve (drawn core) | 0.5 | 0.5 | 0.5 |
+| comparator_offset, a sample (drawn core) | 5.2 | 5.2 | 4.9 |
+| comparator_offset, a sample (schematic) | 3.7 | | |
+| comparator_resolve (drawn core) | 0.6 | 0.8 | 0.7 |
 | comparator_noise, comparator_loop (drawn core) | below 0.1 | below 0.1 | below 0.1 |
-| converter (drawn core) | 20.1 to its stop at 17.4 us | 24.9 | 12.8 to its stop at 12.9 us |
-| power | 2.2 to its stop at 1.25 us | | |
-| powerdown | | | 0.5 |
+| converter (drawn core) | 25.6 | 21.5 | 24.4 |
+| power | 6.2 | | |
+| powerdown | 0.8 | 0.8 | 0.8 |
 | bias | below 0.1 | below 0.1 | below 0.1 |
 | bootstrap_switch | 0.2 | 0.2 | 0.2 |
-| phase_gen | 0.4 | 0.4 | 0.4 |
-| dac_driver | 0.1 | 0.1 | 0.1 |
+| phase_gen | 0.6 | 0.6 | 0.5 |
+| dac_driver | below 0.1 | below 0.1 | below 0.1 |
 
-These are wall-clock minutes of single-threaded runs, read from the run folders, while eight ran side by side on 8
-cores and other simulations shared the machine, so they overstate the CPU time. On the schematic, with the machine
-less loaded, an offset sample took 2.5 to 3.3 CPU minutes (failure note 21), against the architecture's 1.5, and the
-converter 17 minutes at slow and 15 at fast, against 15. Both budgets stand in signoff/pending. The whole of that
-`.ci/run` took 59 minutes (335 CPU minutes), above the aim of 30 minutes and inside the 120 at which CI is cut.
+These are wall-clock minutes of single-threaded runs, read from the run folders (deck written to log closed) while
+up to eight runs shared the 8 cores, so they slightly overstate the CPU time; the schematic offset sample was timed
+alone (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets (1.5 CPU
+minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending; the 0.25 ns step
+cap of failure note 26 added about a fifth to each.
 
 ## 5 Checks not made here
 

@@ -280,9 +280,9 @@ deck only, not in a whole converter run.
 
 ## 25 Offset at slow from the preamplifier's return after the equalizer
 
-Entry 23 traced the slow offset on the drawn core to the preamplifier output's return from the equalizer short.
-Two changes were tried on the drawn core, each with `signoff sim signoff/adc.toml comparator_offset --corner slow`
-(20 samples on the extracted core).
+Entry 23 traced the slow offset on the drawn core to the preamplifier output's return from the equalizer short. Two
+changes were tried on the drawn core, each with `signoff sim signoff/adc.toml comparator_offset --corner slow` (20
+samples on the extracted core).
 
 Attempt 2, a faster preamplifier output: the tail went from 1.5 to 3 bias units (30 uA), the rhigh loads from 19.5 um
 to 10.5 um, and the pair from 20 um to 24 um, which holds a gain of 4.16 at fast against the budget of 4. The small
@@ -292,36 +292,44 @@ band did not move: 18 samples gave a 3-sigma band of -1.22 to +1.38 mV (two stop
 sample 5 (-0.69 mV) showed why. The gain stage has an open-loop time constant of tens of nanoseconds, so in the 25 ns
 between the equalizer's end and the latch edge it integrates its input rather than settling to it. Its differential
 output rose to 162 mV within 5 ns of the reset's release while the preamplifier was still returning to its stored
-offset, and had fallen only to 77 mV by the latch edge. The error is therefore the preamplifier's own offset times
-the ratio of its return time constant to the integration window, not times a settling exponential, and a faster
+offset, and had fallen only to 77 mV by the latch edge. The error is therefore the preamplifier's own offset times the
+ratio of its return time constant to the integration window, not times a settling exponential, and a faster
 preamplifier reduces it only in proportion.
 
-Attempt 3, the gain-stage reset held past the equalizer: phase_gen makes a second pulse, GRST, that closes with EQ
-and opens one more RC delay later (56 squares of rhigh into the same 64 um2 MIM capacitor), and the gain-stage reset
-switches take GRST in place of EQ. The gain stage then starts to integrate only after most of the return. An ideal
-8 ns delay in a scratch copy moved samples 5, 3 and 4 from -0.69, +0.42 and +0.43 mV to -0.31, +0.09 to +0.18 and
-+0.12 to +0.21 mV. The phase_gen bench gives a hold of 6.8 ns at tt, 11.7 ns at slow and 3.9 ns at fast after EQ
-opens, and leaves 24, 12.2 and 31 ns before LATCH; two project rows keep the hold at least 2 ns and the gap to LATCH
-at least 5 ns. With the drawn core, 16 of 20 slow samples gave a 3-sigma band of -0.68 to +0.65 mV (mean -0.01 mV,
-sigma 0.22 mV), within the specification's 1.0 mV, and four runs stopped as in entry 22. Noise, resolve time, loop
-margin and the bias kick stayed within their rows (0.148 mV, 7.46 ns, 72.8 deg, 1.86 mV, worst corners).
+Attempt 3, the gain-stage reset held past the equalizer: phase_gen makes a second pulse, GRST, that closes with EQ and
+opens one more RC delay later (56 squares of rhigh into the same 64 um2 MIM capacitor), and the gain-stage reset
+switches take GRST in place of EQ. The gain stage then starts to integrate only after most of the return. An ideal 8
+ns delay in a scratch copy moved samples 5, 3 and 4 from -0.69, +0.42 and +0.43 mV to -0.31, +0.09 to +0.18 and +0.12
+to +0.21 mV. The phase_gen bench gives a hold of 6.8 ns at tt, 11.7 ns at slow and 3.9 ns at fast after EQ opens, and
+leaves 24, 12.2 and 31 ns before LATCH; two project rows keep the hold at least 2 ns and the gap to LATCH at least 5
+ns. With the drawn core, 16 of 20 slow samples gave a 3-sigma band of -0.68 to +0.65 mV (mean -0.01 mV, sigma 0.22
+mV), within the specification's 1.0 mV, and four runs stopped as in entry 22. Noise, resolve time, loop margin and the
+bias kick stayed within their rows (0.148 mV, 7.46 ns, 72.8 deg, 1.86 mV, worst corners).
 
 ## 26 Cause of the stopped time steps
 
 The stops of entries 11, 13 and 22 were traced in slow offset sample 1 of the run behind entry 25, which stopped at
-88.33 ns, at the first clock edge after sampling, in 7 seconds of simulation. With `set ngdebug`, ngspice reported
-the node voltages as NaN in every Newton iteration after that point, at every step size down to 1.25e-20 s. The node
-it names, IBIAS, is only the first node of the netlist that no source fixes, so the IBIAS pin was never the cause.
-The run was then repeated under gdb with a floating-point trap armed by a signal just before the last accepted time
-point. The first invalid operation was a square root of a negative number (-3.1e-8) inside the kit's PSP model
-(psp103.osdi), evaluated for a PMOS of the toggle flip-flop in phase_gen, and the solution vector that the model
-was given held node voltages of up to 4.5e7 V. The time step that failed spanned the whole 1 ns clock edge. Newton's
-first iterate over such a step is thrown far off, ngspice applies no voltage limiting to the compiled PSP model,
-the model then returns NaN (the expression has the form of JUNCAP2's 1 - sqrt(1 - 2 psi* / (Vbi - Vj)), which
-rounding pushes below zero at such voltages), and ngspice starts every later attempt from that NaN iterate, so it
-never recovers. A second stop, slow sample 4 with the clock edges written as ten straight pieces, failed the same
-way on a step of 1.21 ns across the release of the gain-stage reset, an edge inside the circuit rather than at a
-source. The noise switch of the model (swign 0) and a 1 TOhm shunt on every node (rshunt) left the stops in place.
+88.33 ns, at the first clock edge after sampling, in 7 seconds of simulation. With `set ngdebug`, ngspice reported the
+node voltages as NaN in every Newton iteration after that point, at every step size down to 1.25e-20 s. The node it
+names, IBIAS, is only the first node of the netlist that no source fixes, so the IBIAS pin was never the cause. The
+run was then repeated under gdb with a floating-point trap armed by a signal just before the last accepted time point.
+The first invalid operation was a square root of a negative number (-3.1e-8) inside the kit's PSP model (psp103.osdi),
+evaluated for a PMOS of the toggle flip-flop in phase_gen, and the solution vector that the model was given held node
+voltages of up to 4.5e7 V. The time step that failed spanned the whole 1 ns clock edge. Newton's first iterate over
+such a step is thrown far off, ngspice applies no voltage limiting to the compiled PSP model, the model then returns
+NaN (the expression has the form of JUNCAP2's 1 - sqrt(1 - 2 psi* / (Vbi - Vj)), which rounding pushes below zero at
+such voltages), and ngspice starts every later attempt from that NaN iterate, so it never recovers. A second stop,
+slow sample 4 with the clock edges written as ten straight pieces, failed the same way on a step of 1.21 ns across the
+release of the gain-stage reset, an edge inside the circuit rather than at a source. The noise switch of the model
+(swign 0) and a 1 TOhm shunt on every node (rshunt) left the stops in place.
 
-So the stops are set by the largest time step that ngspice may take across a logic edge, not by the circuit. The
-benches that simulate phase_gen with the comparator now cap the time step at 0.25 ns.
+So the stops are set by the largest time step that ngspice may take across a logic edge, not by the circuit. With the
+clock edges in ten pieces alone, two of the first 14 slow samples still stopped. With the time step capped at 0.25 ns
+instead, all 20 slow samples ran through (nine of them had stopped in at least one of the runs above), and all 40 at
+tt and fast ran through as well (`signoff sim signoff/adc.toml comparator_offset --corner tt,fast`, commit 6c2367b).
+The converter ran through at tt (0.464 LSB) and at fast (codes 18 to 1005 in steps of exactly 141, 0.000 LSB), and the
+power deck at tt (98.3 uW of analog power), where each had stopped before. The benches that simulate phase_gen with
+the comparator or the whole macro (comparator_offset, comparator_resolve, converter, power, powerdown and phase_gen)
+now cap the time step at 0.25 ns, and phase_gen's bench no longer needs its lowered pivot threshold. The cap costs
+about a fifth more CPU time in an offset frame (55 s in place of about 46 s at slow) and raises the converter to about
+25 CPU minutes at tt.
