@@ -124,8 +124,12 @@ The table below lists every finding of the three readings.
        converter had no figure at fast.
      - high
      - MIM decoupling on VBN and VBP, pad capacitance on the IBIAS pin in every bench that feeds it, no repeats in
-       a deck. The kick at a latch edge is printed and held to 2 mV by a project row.
-     - comparator_resolve (bias_kick, met); the converter and offset runs, which still stop now and then (pending).
+       a deck. The kick at a latch edge is printed and held to 2 mV by a project row. The stops themselves were
+       traced to Newton steps of about 1 ns across logic edges, after which the kit's PSP model returns NaN and
+       ngspice does not recover (failure note 26); every deck that simulates phase_gen with the comparator caps
+       its time step at 0.25 ns.
+     - comparator_resolve (bias_kick, met); comparator_offset (60 of 60 samples), the converter at tt, slow and
+       fast, and the power deck at tt ran through.
    * - R13
      - The offset row, the converter and the planted faults together exceed the CI time aim.
      - high

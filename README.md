@@ -31,7 +31,9 @@ without wire loads. The figures below come from `signoff sim` runs of the benche
 (2026-12-25) or on its working tree, whose later changes touched only comments, documents and signoff/pending, and
 each is the worst of the corners at which its row is judged (tt, slow and fast unless noted). The slow offset
 samples and the converter at tt ran in a copy of that commit whose offset and converter decks differed only in a
-comment. `signoff run` uses the same decks, netlists and mismatch seeds.
+comment. `signoff run` uses the same decks, netlists and mismatch seeds, and a clean-clone `.ci/run` of commit b98ad17
+printed the same figures to the last digit, with no stopped run (SIGNOFF OPEN on signoff/adc.toml, SIGNOFF PASS on
+signoff/comparator.toml).
 
 ![Comparator core layout](doc/comparator_core_layout.png)
 
@@ -160,7 +162,10 @@ These are wall-clock minutes of single-threaded runs, read from the run folders 
 up to eight runs shared the 8 cores, so they slightly overstate the CPU time; the schematic offset sample was timed
 alone (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets (1.5 CPU
 minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending; the 0.25 ns step
-cap of failure note 26 added about a fifth to each.
+cap of failure note 26 added about a fifth to each. The clean-clone `.ci/run` of commit b98ad17 took 59.5 minutes (379
+CPU minutes on 8 cores), above the aim of 30 and inside the 120 at which CI is cut. In that run the three converter
+corners started only after the 60 offset samples, and ran their last 25 minutes on three of the eight cores, so the
+converter is now listed first in signoff/adc.toml.
 
 ## 5 Checks not made here
 
