@@ -163,9 +163,10 @@ up to eight runs shared the 8 cores, so they slightly overstate the CPU time; th
 alone (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets (1.5 CPU
 minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending; the 0.25 ns step
 cap of failure note 26 added about a fifth to each. The clean-clone `.ci/run` of commit b98ad17 took 59.5 minutes (379
-CPU minutes on 8 cores), above the aim of 30 and inside the 120 at which CI is cut. In that run the three converter
-corners started only after the 60 offset samples, and ran their last 25 minutes on three of the eight cores, so the
-converter is now listed first in signoff/adc.toml.
+CPU minutes on 8 cores), above the aim of 30 and inside the 120 at which CI is cut. In that run signoff started the
+three converter corners only after the 60 offset samples, so they ran their last 25 minutes on three of the eight
+cores. Listing the converter bench first in signoff/adc.toml did not change that order (a second clean-clone run,
+stopped after three minutes), so the list is as it was.
 
 ## 5 Checks not made here
 
