@@ -76,7 +76,7 @@ The offset bench samples through the macro's own bootstrapped switches and runs 
 conversions. Its figures on the drawn core are given below, from 20 samples a corner, every one of which gave a
 value. Two changes closed the slow corner (failure note 25): the preamplifier runs at twice the current into loads
 of about half the resistance, and a new phase, GRST, holds the gain-stage reset for one more RC delay after the
-equalizer opens, so that the gain stage no longer integrates the preamplifier's return to its stored offset. The
+equalizer opens, so that the gain stage integrates only the tail of the preamplifier's return to its stored offset. The
 time step of every deck that simulates phase_gen with the comparator is capped at 0.25 ns, which removed the stopped
 runs (failure note 26). The history drift at fast, 0.112 mV, stays above the architecture's budget of 0.1 mV
 (signoff/pending).
