@@ -217,6 +217,13 @@ by 22 to 38 mV (tt, slow, fast and the four crossings), because it also counts e
 the rails on HOLD, PASS, RELEASE and BOTTOM, and at slow the bench's own EN inverter, which overshoots VDD by 38 mV.
 Attempts: the long input device of entry 9, and XDAMP here. The row stays pending.
 
+A scratch copy of the slow bench run (commit 6c2367b, not carried into the bench) split the -38.2 mV. With its EN and EN_B
+drivers made like phase_gen's TRK outputs (sg13g2_inv_1 with 30 fF each in place of sg13g2_inv_2 unloaded), EN
+overshot VDD by 8 mV instead of 38 mV and the margin rose to -19.6 mV. What remains is the switch's own: HOLD goes 20
+mV below VSS, PASS 23 mV above VDD and BOTTOM 17 mV below VSS at the EN edges. So about half of the slow figure is
+the bench's stand-in driver, which the bench should take from phase_gen, and the other half needs the internal
+edges of the switch damped.
+
 ## 20 Autozero loop margin of the drawn core
 
 The first drawn core kept 62.3 deg of phase margin at slow, and with the 12u clamp of entry 16 only 59.6 deg
