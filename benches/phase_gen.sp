@@ -70,7 +70,6 @@ CLGRB    grst_b  0  15f
 CLLAT    latch   0  20f
 CLLATB   latch_b 0  20f
 
-
 * ============================================================================
 * Control
 * ============================================================================

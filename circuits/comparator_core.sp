@@ -35,14 +35,14 @@ XM1      ON1  GP   TAIL  VSS  sg13_lv_nmos w=24u  l=1u   ng=4 as=8.16p ad=8.16p 
 XM2      OP1  GN   TAIL  VSS  sg13_lv_nmos w=24u  l=1u   ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * Tail, 3 bias units (30 uA), and its power-down switch. Twice the first
-* cut's current into loads of about half the resistance keeps the gain and
-* halves the output pole (failure note 25).
+* cut's current into loads of about half the length speeds the output's
+* return after the equalizer for a little less gain (failure note 25).
 XMT      TAIL VBN  TAILS VSS  sg13_lv_nmos w=12u  l=2u   ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMTS     TAILS PD_B VSS  VSS  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Loads, about 29 kOhm at typical for a gain of about 7. At slow (wcs,
-* -40 C) they drop 0.7 V, which leaves the pair 0.2 V of VDS, 0.1 V above
-* its VDSAT, and the output pole at 4.5 ns; at 19.5 um it was 6.7 ns.
+* Loads, about 29 kOhm at typical for a gain of about 7 (9.5 at slow, 4.2
+* at fast). On the drawn core at slow (wcs, -40 C) they drop 0.62 V, which
+* leaves the pair about 0.28 V of VDS.
 XRL1     VDD  ON1  VSS  rhigh w=0.5u l=10.5u
 XRL2     VDD  OP1  VSS  rhigh w=0.5u l=10.5u
 
