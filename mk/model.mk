@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 MODEL_SOURCES := rtl/sar_logic.sv model/sar_adc_model.sv
-MODEL_BENCHES := sine_tb dc_tb
+MODEL_BENCHES := sine_tb dc_tb logic_tb reset_tb
 
 .PHONY: model
 
