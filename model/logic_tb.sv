@@ -103,12 +103,10 @@ module logic_tb;
   // ==========================================================================
 
   logic [9:0] last_dout;
-  real        held_vin;
 
   task automatic set_input(input real vin);
-    held_vin = vin;
-    vinp     = VCM_V + vin / 2.0;
-    vinn     = VCM_V - vin / 2.0;
+    vinp = VCM_V + vin / 2.0;
+    vinn = VCM_V - vin / 2.0;
   endtask
 
   task automatic after_rise();
@@ -259,7 +257,7 @@ module logic_tb;
     section = "exact thresholds";
     foreach (tie_codes[i])
       convert(-residue(0.0, 10'(tie_codes[i])));
-    section = "beyond the range";
+    section = "beyond the range and near zero";
     convert(-0.9);
     convert(0.9);
     convert(-lsb / 4.0);
@@ -267,13 +265,13 @@ module logic_tb;
   endtask
 
   task automatic scattered(input int count);
-    int  draw;
-    real vin;
+    int unsigned draw;
+    real         vin;
     section = "scattered inputs";
-    draw = 12345;
+    draw = 32'd12345;
     for (int i = 0; i < count; i++) begin
-      draw = $random(draw);
-      vin  = 0.82 * ((draw & 32'hFFFF) / 32768.0 - 1.0);
+      draw = draw * 32'd1103515245 + 32'd12345;
+      vin  = 0.82 * (((draw >> 8) & 32'hFFFF) / 32768.0 - 1.0);
       convert(vin);
     end
   endtask

@@ -214,9 +214,8 @@ module sar_adc_model (
   // ==========================================================================
 
   // The inverting drivers put the P array's bottom plates on ~DACP and the
-  // N array's on ~DACN. The top plates hold the charge of the bottom-plate
-  // levels at the sampling instant, so each array is compared with its own
-  // levels of that instant rather than with an assumed mid-code.
+  // N array's on ~DACN. Each array keeps its own bottom-plate levels of the
+  // sampling instant, so that a DAC not at mid-code then shows in the codes.
   // Only a fall from a known high samples, because the X to 0 of reset at
   // time zero is an edge too.
   real        sampled_v;
@@ -247,7 +246,8 @@ module sar_adc_model (
   // ==========================================================================
 
   // V(TOPP) - V(TOPN) = Vs + Vref * sum (alpha_p*wp_i*dp_i - alpha_n*wn_i*dn_i),
-  // with dp_i and dn_i the changes of the bottom plates since sampling
+  // with dp_i and dn_i the changes of the bottom plates since sampling. VCM
+  // only sets the common mode, which this difference does not see.
   function automatic real top_difference();
     real reference;
     real difference;
