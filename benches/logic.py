@@ -5,8 +5,9 @@
 """Builds and runs model/logic_tb.sv and model/reset_tb.sv from the sources.
 
 Prints failures and checks of the self-checking testbench and reset_unknowns
-of the reset test. Both run the model with ideal parameters. A testbench that
-does not build, stops or leaves out a figure fails the command.
+of the reset test. Both run the model with ideal parameters, in SIGNOFF_DIR or
+else build/logic. A testbench that does not build, stops or leaves out a
+figure fails the command.
 """
 
 import os
@@ -53,7 +54,8 @@ def simulate(top, workdir, names):
 
 
 def main():
-    workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")))
+    os.makedirs(workdir, exist_ok=True)
     try:
         bench = simulate("logic_tb", workdir, ["checks", "failures"])
         reset = simulate("reset_tb", workdir, ["reset_unknowns"])
