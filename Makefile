@@ -10,9 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all circuits layout plots convert crossings test unit signoff clean
 
-all: circuits logic layout
+all: circuits logic layout flow
 
 include mk/logic.mk
+include mk/flow.mk
 
 # ============================================================================
 # Generated netlists
