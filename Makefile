@@ -10,10 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all circuits layout plots convert crossings test unit signoff clean
 
-all: circuits logic model layout
+all: circuits logic model layout flow
 
 include mk/logic.mk
 include mk/model.mk
+include mk/flow.mk
 
 # ============================================================================
 # Generated netlists
