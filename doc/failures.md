@@ -96,6 +96,11 @@ The bench keeps the kit drivers, gear and the default step. A whole run at tt (s
 finished in 20 minutes of one thread, with an error of 0.452 LSB from the best-fit line. That is above the
 architecture's 15 CPU minutes, so the time-out of the bench is 45 minutes, and the CPU budget stays unmet.
 
+Two more settings were run at slow after the cap of entry 26 (commit 14f2721, the deck that `signoff sim` wrote, run by
+hand on one thread). The trapezoidal rule took 18.0 CPU minutes and a 0.5 ns cap with gear 19.1, each with the codes
+of the bench's own run (19 to 1004), and both together stopped at 20.7 us. The bench keeps gear and the 0.25 ns cap,
+and the budget of 15 CPU minutes stays unmet after three attempts.
+
 ## 11 Offset samples lost on the bias node
 
 In the first whole sign-off run, 7 of the 60 comparator_offset samples (three at tt, four at slow) gave no figure.
@@ -224,6 +229,17 @@ mV below VSS, PASS 23 mV above VDD and BOTTOM 17 mV below VSS at the EN edges. S
 the bench's stand-in driver, which the bench should take from phase_gen, and the other half needs the internal
 edges of the switch damped.
 
+Attempt 3 drove EN and EN_B from phase_gen itself, clocked through a twelve-clock frame as in a conversion, with the
+second switch of the pair on TRK and TRK_B as in the macro (scratch copy of the bench at commit 14f2721, `signoff sim
+signoff/adc.toml bootstrap_switch --corner tt,slow,fast`, not kept). The margin fell to -21.8 mV at tt and -68.1 mV
+at slow, and the fast run stopped at 422 ns. At slow, TRK_B rises to 1.148 V, 68 mV above VDD, just before its
+falling edge at the start of tracking. Its sg13g2_inv_1 driver sees a fast rising input and only the two 0.5 um
+XPULLUP gates as load, so its output overshoots through the gate-drain capacitance. The switch's own overshoots stay
+as above (PASS to BOTTOM 17.6 mV past VDD at slow). The row's remaining misses are therefore edge overshoots of the
+phase drivers and of nodes inside the switch, each 15 to 70 mV for a fraction of a nanosecond, and a fix needs
+slew-limited phase outputs as well as damped inner nodes. The row stays pending with its best figure, from the bench
+as it stands: -24.8 mV at tt, -38.2 mV at slow, -28.5 mV at fast.
+
 ## 20 Autozero loop margin of the drawn core
 
 The first drawn core kept 62.3 deg of phase margin at slow, and with the 12u clamp of entry 16 only 59.6 deg
@@ -239,6 +255,29 @@ polled from /proc during the 20-sample runs of entry 15), against the architectu
 removed still took 15.5 of its 25 s, because phase_gen's edges set about 3400 of the 4000 time points. Step caps,
 KLU and more Newton iterations did not help, and a looser trtol of 50 moved the gain-stage output by 0.26 mV, so it
 was not used. The budget stays unmet.
+
+A second attempt on the drawn core (tt sample 1, commit 14f2721, run by hand with the deck that `signoff sim` wrote)
+measured where a frame spends its time. The first frame took 43 s, with 7651 time points and 26363 Newton iterations,
+and 36 s of it went to loading the device models (about 340 PSP transistors, 200 of them in phase_gen's standard
+cells). Between edges the 0.25 ns cap of entry 26 sets the step, at 42 points in every 10.4 ns; the edges after each
+clock transition add about 200 points a cycle. Whole samples with other integration settings gave the figures below,
+all within 5 uV of the same offset bound.
+
+| Setting of the sample | CPU s | offset_mv |
+|---|---|---|
+| gear, reltol 1e-4, step cap 0.25 ns (the bench) | about 258 (six frames of 43 s) | 0.24194 |
+| trapezoidal rule | 233 | 0.24266 |
+| gear, reltol 3e-4 | 228 | 0.24408 |
+| gear, step cap 0.5 ns | 247 | 0.24174 |
+| trapezoidal rule, step cap 0.5 ns | 205 | 0.24122 |
+| trapezoidal rule, reltol 3e-4 | 176 | 0.24664 |
+
+None comes near the factor of 2.5 that the budget needs, and a converter run at slow with the trapezoidal rule and a
+0.5 ns cap stopped at 20.7 us (entry 10), so the bench keeps its settings. A third attempt replayed phase_gen's
+outputs, recorded in the first frame, into the later frames through XSPICE file sources, which halved a frame's time
+(21 s). It also moved the gain stage's differential at the tenth latch edge from -13.7 mV to -0.05 mV, because the
+phase lines lose their drivers' impedance and the comparator's switches then inject differently, so it was not kept.
+The budget stays unmet after three attempts.
 
 ## 22 Time steps still stopping in the converter
 
