@@ -48,12 +48,12 @@ The table below lists every finding of the three readings.
      - With TEST_CODE held through sampling, a top-plate-sampled DAC compares the input with zero change of code.
      - medium
      - Tester mode keeps the frame, with mid-code while sampling and TEST_CODE in clocks 2 to 11.
-     - Logic co-simulation; the tester bench on transistors is pending.
+     - The tester bench on transistors at tt, slow and fast (no wrong CMP_OUT sign in 40 bit cycles at each).
    * - R5
      - The decision collapses about 0.3 ns after the rising edge, racing the logic's capture.
      - medium
      - An SR latch in comparator_core holds DEC from resolution until the next latch phase.
-     - The converter; DEC constrained in the flow script is pending.
+     - The converter, and the flow script, which times DEC from the falling clock edge.
    * - R6
      - The open feedback switch leaks from a gain-stage output at a rail and charges Cof with the decision's sign.
      - medium
@@ -87,17 +87,18 @@ The table below lists every finding of the three readings.
      - TEST_CODE applied at the rising edge of clock 2 moves the DAC while the top plates still track the input.
      - medium
      - The same early end of sampling, so every switch step is done before clock 2.
-     - Pending: the tester bench at +0.4 V and -0.4 V at every corner.
+     - The tester bench at +0.4 V and -0.4 V at tt, slow and fast.
    * - C3
      - Power-down during a conversion resumes or finishes it and gives a false DONE.
      - medium
      - PD aborts the frame, keeps DOUT and gives no DONE.
-     - Pending: PD in each of the twelve clocks in the logic bench.
+     - The logic bench, with PD asserted in each of the twelve clocks.
    * - C4
      - Idling in the sampling state leaves the bootstrap capacitor to droop, and the first code of a burst is wrong.
      - medium
      - SAMPLE is low in idle, so the boost capacitors recharge, and rises afresh at clock 0.
-     - Pending: the logic bench; the bootstrap bench holds EN low before tracking.
+     - The logic bench (idle with SAMPLE low, SAMPLE rising at clock 0); the bootstrap bench holds EN low before
+       tracking.
    * - C5
      - A threshold interpolated before regeneration misses the latch's own offset, and one confirming decision
        cannot see it.
@@ -139,4 +140,5 @@ The table below lists every finding of the three readings.
      - In tester mode, Vin = +0.8 V with TEST_CODE = 0 drives TOPP to 1.34 V and TOPN below VSS.
      - medium
      - Tester mode is specified for an input within 0.8 V of the tested DAC level.
-     - Pending: the tester bench on transistors with a frame at that edge.
+     - The tester bench's frame at that edge, which prints the largest terminal voltage of the sampling switches
+       (1.151 V at slow, where VDD is 1.08 V, from the same phase-edge overshoots as bootstrap_stress).

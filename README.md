@@ -35,6 +35,11 @@ comment. `signoff run` uses the same decks, netlists and mismatch seeds, and a c
 printed the same figures to the last digit, with no stopped run (SIGNOFF OPEN on signoff/adc.toml, SIGNOFF PASS on
 signoff/comparator.toml).
 
+The logic, flow, power and tester figures come from later `signoff sim` runs: the logic bench on commit 2cb468f, the
+flow and the power bench on commit 7915678, and the tester bench at tt, slow and fast on the working tree of commit
+72be359, whose runner then printed two more intermediate values. Power adds the analog deck on transistors to the
+routed logic's power report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
+
 ![Comparator core layout](doc/comparator_core_layout.png)
 
 The drawn core is summarized in the table below (`signoff run signoff/comparator.toml`).
@@ -57,7 +62,7 @@ The specification's rows and the project's rows are listed below.
 | comparator_loop | ≥ 60 deg | 72.8 deg | slow | extracted | met |
 | converter_inl_tt | ≤ 1.0 LSB | 0.464 LSB | tt | extracted | met |
 | converter_inl | ≤ 2.0 LSB | 0.464 LSB | tt (slow 0.393, fast 0.000) | extracted | met |
-| power | ≤ 300 uW | analog part 98.3 uW, logic part not built | tt | extracted | open |
+| power | ≤ 300 uW | 156.4 uW (analog 98.3, logic 58.1) | tt | extracted, routed logic | met |
 | powerdown_current | ≤ 5 uA | 0.733 uA | fast | extracted | met |
 | bias_kick (project) | ≤ 2 mV | 1.86 mV | fast | extracted | met |
 | bias_wake (project) | ≤ 300 ns | 199 ns | slow | schematic | met |
@@ -71,6 +76,14 @@ The specification's rows and the project's rows are listed below.
 | phase_gen_reset_hold (project) | ≥ 2 ns | 3.85 ns | fast | schematic | met |
 | phase_gen_reset_latch_gap (project) | ≥ 5 ns | 12.2 ns | slow | schematic | met |
 | phase_gen_pd_toggles (project) | 0 | 0 | all | schematic | met |
+| tester_decisions (project) | 0 | 0 wrong of 40 bit cycles | all | extracted | met |
+| logic_failures | 0 | 0 | tt | RTL in Icarus | met |
+| logic_checks | ≥ 100 | 105593 | tt | RTL in Icarus | met |
+| logic_reset | 0 | 0 unknown outputs | tt | RTL in Icarus | met |
+| flow_setup | ≥ 0 ns | 0.856 ns | slow | routed | met |
+| flow_hold | ≥ 0 ns | 0.136 ns | fast | routed | met |
+| flow_violations | 0 | 0 | | routed | met |
+| flow_derate | ≥ 5% | 5% | | routed | met |
 
 The offset bench samples through the macro's own bootstrapped switches and runs the three histories of real
 conversions. Its figures on the drawn core are given below, from 20 samples a corner, every one of which gave a
@@ -103,12 +116,21 @@ best-fit line; at fast the codes rise in steps of exactly 141.
 | offset, gain error | -0.53 LSB, 1.32% | -0.53 LSB, 1.25% | -0.40 LSB, 1.48% |
 | error from the best-fit line | 0.464 LSB | 0.393 LSB | 0.000 LSB |
 
+Tester mode was run on transistors at every corner. The macro first converts +0.4 V and -0.4 V (codes 771 and 252
+at tt, slow and fast), and a second run holds each code and the code above it in tester mode. CMP_OUT gave the right
+sign in all 40 bit cycles at each corner, high on the converted code and low on the next. A fifth frame holds
++0.4 V against code 253, at the edge of the tester range, where the top plates reach 0.951 V and 0.063 V at tt. The
+largest voltage across two terminals of a sampling-switch device in that frame is 1.223 V at tt, 1.151 V at slow and
+1.344 V at fast, 22.8, 71.3 and 24.1 mV above VDD, from the same edge overshoots of the phase drivers that keep
+bootstrap_stress open (failure note 19).
+
 The planted faults are listed below. Each is a patch in tests/faults/ that signoff applies to a copy of the project.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.91 mV at fast |
 | gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC (M1.b) |
+| bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25332 |
 
 ## 3 Crossing corners
 
@@ -157,6 +179,9 @@ in section 2 unless noted. The offset bench runs 20 samples a corner, and its fi
 | bootstrap_switch | 0.2 | 0.2 | 0.2 |
 | phase_gen | 0.6 | 0.6 | 0.5 |
 | dac_driver | below 0.1 | below 0.1 | below 0.1 |
+| tester, two runs | 10.9 | 10.5 | 10.8 |
+| logic bench and reset test | below 0.1 | | |
+| flow bench (reads the routed result) | below 0.1 | | |
 
 These are wall-clock minutes of single-threaded runs, read from the run folders (deck written to log closed) while
 up to eight runs shared the 8 cores, so they slightly overstate the CPU time; the schematic offset sample was timed
@@ -185,7 +210,7 @@ The table below lists the make targets.
 
 | Target | Does |
 |---|---|
-| `make` | generates the DAC netlist, compiles the logic for co-simulation and draws the comparator core into build/gds |
+| `make` | generates the DAC netlist, compiles the logic for co-simulation and the model's testbenches, draws the comparator core into build/gds, and runs the logic through the OpenROAD flow into build/flow/sar_logic with its power report (about 70 s) |
 | `make plots` | redraws doc/comparator_core_layout.png from the GDS |
 | `make convert` | converts the eight DC inputs at typical and prints their codes |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of mk/crossings.toml |
@@ -193,6 +218,8 @@ The table below lists the make targets.
 
 `.ci/run` installs what is missing, sets an empty HOME and runs `make test`.
 
-The sign-off tool `signoff` is required, and so are KLayout, Magic and netgen, which it runs. It is not part of this
+The sign-off tool `signoff` is required, and so are KLayout, Magic and netgen, which it runs. The logic's flow needs
+OpenROAD, OpenSTA and Yosys, and OpenROAD-flow-scripts with its ihp-sg13g2 platform in $FLOW_HOME; flow/run.sh runs
+the stock flow there with the project's flow/sar_logic/config.mk and constraint.sdc. It is not part of this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending, which the run prints with the reason of each row.
