@@ -35,10 +35,19 @@ build/gds/comparator_core.gds: scripts/draw_comparator.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=$@ -r scripts/draw_comparator.py
 
-# The picture is committed, so it is remade only on request.
+# The pictures are committed, so they are remade only on request. The
+# datasheet plots need matplotlib, a finished sign-off run at tt, slow and
+# fast (PLOT_RUN) and the model's sine record (MODEL_CODES), and PLOTS may
+# pick some of transfer, offset and spectrum.
+PLOT_RUN    ?= build/signoff/adc/spec
+MODEL_CODES ?= build/model/sine_codes.txt
+PLOTS       ?=
+
 plots: build/gds/comparator_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd input=$< \
 	  -rd output=doc/comparator_core_layout.png -r scripts/plot_layout.py
+	$(PYTHON) scripts/plot_datasheet.py --run $(PLOT_RUN) --model-codes $(MODEL_CODES) \
+	  --out doc $(PLOTS)
 
 # ============================================================================
 # Runs

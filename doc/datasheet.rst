@@ -1,0 +1,891 @@
+==========================================
+SAR ADC macro on IHP SG13G2: datasheet
+==========================================
+
+1 Description and features
+==========================
+
+The macro is a 10-bit, 1 MS/s fully differential successive-approximation ADC for an industrial sensor interface. It
+converts a 1.6 Vpp differential input at a 0.55 V common mode against a 0.8 V reference in twelve cycles of a 12 MHz
+clock, and sleeps between bursts. It is built from sg13_lv devices only and runs from 1.08 V to 1.32 V over
+-40 C to 105 C.
+
+The comparator carries the design. A resistively loaded NMOS preamplifier stores its own offset on its output
+capacitors and drives a latch whose gain stage amplifies during preamplification and cancels its own offset by input
+offset storage. Both storages refresh in every sampling phase, so the comparator needs no trim. The input is sampled
+on the top plates of two binary arrays of cap_cmim units through bootstrapped NMOS switches, and the arrays are
+switched conventionally by inverter drivers between REFP and REFN. The bias is mirrored from a current supplied at the
+IBIAS pin. The SAR control is SystemVerilog on sg13g2_stdcell.
+
+The macro offers the following features:
+
+* 10-bit offset binary output, 512 at zero input, with a DONE strobe.
+* 1 MS/s from a 12 MHz clock, conversions back to back while START is high.
+* Comparator with output and input offset storage, and no offset trim.
+* Power-down input that opens the IBIAS pin, stops the comparator phases and aborts a conversion.
+* Conversion 1 us after power-down release (section 6).
+* Tester mode that holds a code from pins on the DAC and outputs every comparator decision on CMP_OUT.
+
+2 Block diagram
+===============
+
+The signal path is shown below, drawn by hand after the macro's top-level netlist. The comparator's isolation and
+autozero switches are inside comparator_core, and the bias and phase_gen also take PD.
+
+.. code-block:: text
+
+    VINP ── bootstrap_switch ──► TOPP, cdac P ──┐                                 ┌─────────────┐
+                                                ├──► comparator_core ── DEC ─────►│             ├──► DOUT[9:0]
+    VINN ── bootstrap_switch ──► TOPN, cdac N ──┘       ▲       ▲       ▲         │  sar_logic  ├──► DONE
+                                     ▲                  │       │       │         │             ├──► CMP_OUT
+                                     │                 VCM  VBN, VBP phases       │             │◄── CLK, RST_N, PD
+                                     │                          │       │         │             │◄── START, TEST_EN
+                                     │             IBIAS ──► bias   phase_gen ◄───┤             │◄── TEST_CODE[9:0]
+                                     │                              SAMPLE, CONV  └──────┬──────┘
+    REFP, REFN ──► dac_driver P, N ──┘◄──────────────── DAC code ────────────────────────┘
+
+Only the comparator core is drawn. Its layout is shown below, drawn by scripts/draw_comparator.py and pictured by
+scripts/plot_layout.py (``make plots``). It measures 77.7 um x 99.7 um (7742 um2) in run B, whose checks are listed in
+section 5.3.
+
+.. image:: comparator_core_layout.png
+   :alt: Comparator core layout
+   :width: 300px
+
+The other analog blocks and the top level exist as schematics only, and the logic is routed as a block of its own
+(section 5.5). A layout of the whole macro and its abstract do not exist yet.
+
+3 Pins
+======
+
+The pins are listed in the table below, after SAR ADC macro: architecture and budgets, section 2. The analog and
+digital supplies are separate pins and sit at the same voltage in every bench. The netlist names TEST_CODE[9:0] as TC9
+to TC0 and DOUT[9:0] as DOUT9 to DOUT0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 58
+
+   * - Pin
+     - Type
+     - Domain
+     - Function
+   * - VDD, VSS
+     - supply
+     - analog
+     - Analog supply, 1.08 V to 1.32 V.
+   * - DVDD, DVSS
+     - supply
+     - digital
+     - SAR logic and its outputs, at the voltage of VDD.
+   * - VINP, VINN
+     - input
+     - analog
+     - Differential input, 0.15 V to 0.95 V on each pin.
+   * - VCM
+     - input
+     - analog
+     - Common mode of 0.55 V, the comparator's autozero level.
+   * - REFP, REFN
+     - input
+     - analog
+     - Reference, REFP - REFN = 0.8 V (0.8 V and 0 V in every bench).
+   * - IBIAS
+     - input
+     - analog
+     - Bias current of 10 uA sunk into the macro from a PMOS source at VDD. The pin is opened in power-down.
+   * - CLK
+     - input
+     - digital
+     - Clock, 12 MHz.
+   * - RST_N
+     - input
+     - digital
+     - Asynchronous reset, active low.
+   * - PD
+     - input
+     - digital
+     - Power-down, active high.
+   * - START
+     - input
+     - digital
+     - Starts a conversion at a rising clock edge. Conversions run back to back while it is high.
+   * - TEST_EN
+     - input
+     - digital
+     - Selects tester mode for the conversion that starts.
+   * - TEST_CODE[9:0]
+     - input
+     - digital
+     - Code held on the DAC in the bit cycles of a tester-mode frame.
+   * - DOUT[9:0]
+     - output
+     - digital
+     - Result, offset binary. It keeps its value until the next normal conversion ends.
+   * - DONE
+     - output
+     - digital
+     - High for one clock when DOUT is new.
+   * - CMP_OUT
+     - output
+     - digital
+     - Comparator decision of the bit cycle just ended.
+
+4 Timing
+========
+
+4.1 Conversion frame
+--------------------
+
+A conversion takes twelve clocks, numbered 0 to 11 from the rising edge at which START is found high. Clocks 0 and 1
+are the sampling phase, in which the top plates track the input while both offset storages of the comparator refresh.
+The DAC holds mid-code (512) during sampling, so the first comparison needs no switching. Sampling ends at the falling
+edge of clock 1, half a clock before the DAC can move. At that edge the comparator's feedback switches open first
+(AZ), then the preamplifier's input short (SHORT), then the bootstrapped switches (TRK, the sampling instant), and
+only then do the isolation switches close (ISO).
+
+Clocks 2 to 11 are the bit cycles of bits 9 to 0. CLK high is the preamplification phase. At its start the
+preamplifier outputs are shorted by the equalizer pulse (EQ), and the gain-stage reset (GRST) is held one RC delay
+longer so that the gain stage sees only the tail of the preamplifier's return. CLK low is the latch phase, in which
+the decision (DEC) resolves and is held by an SR latch until the next latch phase. The logic takes the decision at the
+rising edge that ends the bit cycle and drives the next trial code at once. The events of each clock are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 28 34
+
+   * - Clock
+     - CLK high
+     - CLK low
+     - Rising edge at its end
+   * - 0
+     - Sampling, DAC at mid-code. DONE is high if a conversion ended at the edge before.
+     - Sampling.
+     - DONE falls.
+   * - 1
+     - Sampling.
+     - Sampling ends (AZ, SHORT, TRK, ISO in that order).
+     - CONV rises. In tester mode TEST_CODE goes onto the DAC.
+   * - 2
+     - Preamplification of bit 9, EQ and GRST at the start.
+     - Latch phase, DEC resolves.
+     - Bit 9 is taken and shown on CMP_OUT, and the next trial code is driven.
+   * - 3 to 10
+     - Preamplification of bits 8 to 1.
+     - Latch phase.
+     - As for clock 2.
+   * - 11
+     - Preamplification of bit 0.
+     - Latch phase.
+     - Bit 0 is taken, DOUT is loaded and DONE rises, CONV falls and the DAC returns to mid-code. The next frame
+       starts here if START is high.
+
+START is sampled at the rising edge. A single clock of START starts one conversion, and START held high gives one
+conversion every twelve clocks (1 MS/s). START is ignored while a frame runs, except at its last rising edge. RST_N
+clears the logic at once. DOUT, DONE and CMP_OUT are then low and the DAC holds mid-code.
+
+The phases inside a clock are set by phase_gen from CLK, SAMPLE and CONV, and their figures are listed in section 5.4.
+The interface timing of the logic is given in the table below. It holds the constraints with which the routed logic
+was timed (section 5.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Meaning
+   * - clock period
+     - 83.333 ns
+     - 12 MHz, with an uncertainty of 0.25 ns for setup and 0.05 ns for hold
+   * - input arrival after the rising edge
+     - 0 ns to 16.7 ns
+     - RST_N, PD, START, TEST_EN and TEST_CODE, sampled at the next rising edge
+   * - output required before the next rising edge
+     - 16.7 ns
+     - DOUT, DONE and CMP_OUT, each into 10 fF
+   * - output hold after the rising edge
+     - 0 ns
+     - DOUT, DONE and CMP_OUT
+   * - derate
+     - 5 %
+     - early and late, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
+
+4.2 Power-down, reset and tester mode
+-------------------------------------
+
+PD acts on the analog blocks at once. The bias cell opens the IBIAS pin and pulls the mirror gates to the rails, every
+tail current is switched off, and phase_gen gates CLK and CONV so that no comparator phase toggles. The logic samples
+PD at the rising edge like START. A frame in progress is then aborted, DOUT keeps its last result and no DONE is
+given. The benches hold PD high for six clocks with CLK running, and the next conversion is started 1 us after PD
+falls.
+
+TEST_EN is taken with START and holds for the whole frame. A tester-mode frame keeps the twelve clocks. The sampling
+phase holds mid-code as in a normal conversion, and TEST_CODE is driven on the DAC from the rising edge that ends
+clock 1 to the end of clock 11, refreshed at every rising edge. Mid-code during sampling matters because a
+top-plate-sampled DAC compares the input with the change of code since the sampling instant. CMP_OUT is high in every
+bit cycle in which the following holds.
+
+.. code-block:: text
+
+    Vin > alpha * (2 * TEST_CODE / 1024 - 1) * Vref
+
+Here Vin = VINP - VINN, Vref = REFP - REFN and alpha is the gain of section 7.5. A tester-mode frame leaves DOUT as it
+was and gives no DONE. The input range that tester mode allows is given in section 7.6.
+
+5 Electrical characteristics
+============================
+
+5.1 Conditions and runs
+-----------------------
+
+The figures are taken at the three corners given in the table below, with VDD = DVDD. The passives column sets the
+kit's resistor, MIM capacitor and HBT corners together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20 32
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 105 C
+     - bcs
+
+The benches drive the inputs through 200 ohm, REFP and REFN through 50 ohm, VCM through 1 kohm, and IBIAS from a PMOS
+source with 1 pF of pad capacitance. The clock has edges of 1 ns, and every output is loaded with 10 fF. The supplies
+are ideal sources. Typ is the figure at tt, and min and max are the smallest and largest of the three corners. The
+column From names what was simulated, where extracted core means the comparator core as extracted from its layout
+(capacitance only) with every other block as a schematic, and schematic means schematics alone.
+
+The figures come from the runs listed in the table below, named in the tables by their letter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - Command
+     - Commit
+   * - A
+     - ``signoff sim signoff/adc.toml`` with the bench of each row at tt, slow and fast. The clean-clone CI of commit
+       b98ad17 printed the same figures.
+     - 6c2367b or its working tree
+   * - B
+     - ``signoff run signoff/comparator.toml`` (drawn core alone, DRC, LVS, extraction)
+     - 6c2367b
+   * - C
+     - ``make crossings``
+     - 6c2367b
+   * - D
+     - ``signoff sim signoff/adc.toml logic --corner tt``
+     - 2cb468f
+   * - E
+     - ``signoff sim signoff/adc.toml flow --corner tt``
+     - 7915678
+   * - F
+     - ``signoff sim signoff/adc.toml power --corner tt``
+     - 7915678
+
+5.2 Converter
+-------------
+
+The converter's figures are given in the table below. The linearity figures come from eight DC inputs from -0.76 V to
++0.76 V, each converted 1 us after power-down release, with offset and gain error taken from the best-fit line before
+any trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 8 15 12 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Run
+   * - resolution
+     -
+     - 10
+     -
+     - bit
+     -
+     - design
+     -
+   * - sample rate (12 clocks a conversion)
+     -
+     - 1
+     -
+     - MS/s
+     -
+     - design
+     -
+   * - error from the best-fit line, eight inputs
+     - 0.000
+     - 0.464
+     - 0.464
+     - LSB
+     - 1.0 at tt, 2.0 at every corner
+     - extracted core
+     - A
+   * - offset
+     - -0.53
+     - -0.53
+     - -0.40
+     - LSB
+     -
+     - extracted core
+     - A
+   * - gain error
+     - 1.25
+     - 1.32
+     - 1.48
+     - %
+     -
+     - extracted core
+     - A
+   * - power at 1 MS/s, in all
+     -
+     - 156.4
+     -
+     - uW
+     - 300 at tt
+     - extracted core, routed layout
+     - F
+   * - power of the analog blocks and reference
+     -
+     - 98.3
+     -
+     - uW
+     -
+     - extracted core
+     - F
+   * - power of the logic
+     -
+     - 58.1
+     -
+     - uW
+     -
+     - routed layout
+     - F
+
+The power counts VDD·I(VDD), 0.8 V·I(REFP) and VDD·IBIAS for the bias current over three conversions after a settling
+one. The logic's part is the routed power report of the logic with its switching activity taken from a 1 MS/s Icarus
+run. Power was simulated at tt only, where the specification gives its limit.
+
+The codes of the eight inputs are given in the table below (run A, extracted core). At fast the codes rise in steps of
+exactly 141, so their error from the best-fit line is zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Input (V)
+     - Code at tt
+     - Code at slow
+     - Code at fast
+   * - -0.7600
+     - 19
+     - 19
+     - 18
+   * - -0.5429
+     - 159
+     - 160
+     - 159
+   * - -0.3258
+     - 300
+     - 300
+     - 300
+   * - -0.1087
+     - 441
+     - 441
+     - 441
+   * - 0.1084
+     - 582
+     - 582
+     - 582
+   * - 0.3255
+     - 723
+     - 722
+     - 723
+   * - 0.5426
+     - 863
+     - 863
+     - 864
+   * - 0.7597
+     - 1004
+     - 1004
+     - 1005
+
+Plots of this transfer, of the offset samples of section 5.3 and of the model's spectrum are drawn by
+scripts/plot_datasheet.py (``make plots``) from one sign-off run folder holding all three corners and from a sine
+record of the model. No run of the present design holds all three corners in one folder yet, and the model has no
+record from parameters of block simulations yet, so the plots are not included. The differential nonlinearity and the
+dynamic figures are left to the model, whose figures are listed in section 5.6.
+
+5.3 Comparator
+--------------
+
+The comparator's figures are given in the table below. The bias kick row is the project's own. The offset is the
+threshold at the tenth decision after autozero, sampled through the macro's own switches after real conversion
+histories, for 20 mismatch samples a corner. The noise is an estimate from .noise, because ngspice has no periodic
+noise analysis, and includes the sampled noise of the storage capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 8 15 12 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Run
+   * - offset, mean - 3 sigma
+     - -0.75
+     - -0.56
+     - -0.56
+     - mV
+     - -1.0
+     - extracted core
+     - A
+   * - offset, mean + 3 sigma
+     - 0.51
+     - 0.51
+     - 0.73
+     - mV
+     - 1.0
+     - extracted core
+     - A
+   * - decision time for 0.4 mV after a full-scale residue
+     - 3.56
+     - 4.69
+     - 7.45
+     - ns
+     - 41.7
+     - extracted core
+     - A
+   * - input-referred noise (.noise estimate)
+     - 0.085
+     - 0.090
+     - 0.148
+     - mV rms
+     - 0.3
+     - extracted core
+     - A
+   * - autozero loop phase margin, in the macro's bias
+     - 72.8
+     - 84.2
+     - 89.4
+     - deg
+     - 60
+     - extracted core
+     - A
+   * - autozero loop phase margin, drawn core alone
+     - 72.9
+     - 84.4
+     - 89.5
+     - deg
+     -
+     - extracted layout
+     - B
+   * - largest bias kick on VBN and VBP in a latch phase
+     - 0.82
+     - 1.30
+     - 1.86
+     - mV
+     - 2
+     - extracted core
+     - A
+
+The offset samples at each corner are given in the table below (run A, extracted core). The history drift is the
+largest difference of threshold between the three conversion histories, and at fast it stays above the architecture's
+budget of 0.1 mV (SAR ADC macro: architecture and budgets, section 5), although the offset limit is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - 3-sigma band (mV)
+     - Samples (mV)
+     - Largest sampling error (mV)
+     - Largest history drift (mV)
+   * - tt
+     - -0.56 to +0.51
+     - -0.28 to +0.24
+     - 0.051
+     - 0.076
+   * - slow
+     - -0.67 to +0.60
+     - -0.32 to +0.32
+     - 0.035
+     - 0.091
+   * - fast
+     - -0.75 to +0.73
+     - -0.35 to +0.37
+     - 0.038
+     - 0.112
+
+The drawn core passed the checks given in the table below (run B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - DRC, kit deck with its maximal rule set
+     - no error
+   * - LVS
+     - match, 83 devices and 21 ports
+   * - extracted wiring capacitance
+     - 944 fF
+
+5.4 Blocks
+----------
+
+The figures of the other blocks are given in the table below. Their limits are the project's own rows, not the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 8 15 12 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Run
+   * - sampling switch on-resistance, 0.15 V to 0.95 V
+     - 153
+     - 167
+     - 236
+     - ohm
+     - 1000
+     - schematic
+     - A
+   * - sampling switch, margin of the largest terminal voltage below VDD
+     - -38.2
+     - -24.8
+     - -24.8
+     - mV
+     - 0, **not met**
+     - schematic
+     - A
+   * - DAC driver bottom-plate time constant
+     - 0.504
+     - 0.639
+     - 0.906
+     - ns
+     - 2
+     - schematic
+     - A
+   * - bias wake-up, last time outside 1 %
+     - 105
+     - 153
+     - 199
+     - ns
+     - 300
+     - schematic
+     - A
+   * - bias cell current in power-down
+     - 0.0002
+     - 0.0009
+     - 0.095
+     - uA
+     - 2
+     - schematic
+     - A
+   * - gap in the end-of-sampling order
+     - 1.73
+     - 3.07
+     - 5.46
+     - ns
+     - 1
+     - schematic
+     - A
+   * - equalizer pulse width
+     - 5.17
+     - 9.11
+     - 15.5
+     - ns
+     - 3
+     - schematic
+     - A
+   * - gap from equalizer to latch
+     - 0.88
+     - 1.07
+     - 1.49
+     - ns
+     - 0.3
+     - schematic
+     - A
+   * - gain-stage reset held after the equalizer
+     - 3.85
+     - 6.80
+     - 11.8
+     - ns
+     - 2
+     - schematic
+     - A
+   * - gain-stage reset open before the latch
+     - 12.2
+     - 24.0
+     - 31.4
+     - ns
+     - 5
+     - schematic
+     - A
+   * - comparator phase edges in power-down
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - schematic
+     - A
+
+The sampling switch misses its stress row at every corner, by 24.8 mV at tt, 38.2 mV at slow and 28.5 mV at fast. Its
+boosted devices stay below VDD, but edge overshoots of 15 mV to 38 mV past the rails remain on its internal nodes, and
+at slow about half of the figure comes from the bench's own driver of the switch's enable. The row is pending.
+
+The shortest benches of each block were also run at four corners that cross the sign-off corners' supply, temperature
+and passives (run C, drawn comparator core). Every row was met there except the switch's stress margin, whose worst
+figure was again -38.2 mV (ss, 1.08 V, -40 C, bcs). The corners and figures are listed in SAR ADC macro on IHP SG13G2,
+section 3.
+
+5.5 Logic
+---------
+
+The logic's figures are given in the table below. The testbench and the reset test run the logic's RTL in Icarus
+around the real-number model with ideal parameters. The flow figures come from the kit's stock OpenROAD flow, timed on
+the routed layout with its extracted parasitics at the kit's slow and fast libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 12 16 8
+
+   * - Parameter
+     - Value
+     - Limit
+     - From
+     - Run
+   * - failed checks of the self-checking testbench
+     - 0 of 105593
+     - 0, at least 100 checks
+     - model
+     - D
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - model
+     - D
+   * - worst setup slack
+     - 0.856 ns (slow)
+     - 0
+     - routed layout
+     - E
+   * - worst hold slack
+     - 0.136 ns (fast)
+     - 0
+     - routed layout
+     - E
+   * - routing and antenna violations
+     - 0
+     - 0
+     - routed layout
+     - E
+   * - timing derate
+     - 5 %
+     - at least 5 %
+     - routed layout
+     - E
+   * - flip-flops
+     - 31
+     -
+     - routed layout
+     - E
+   * - die
+     - 125 um x 125 um
+     -
+     - routed layout
+     - E
+   * - cell area
+     - 4006 um2
+     -
+     - routed layout
+     - E
+
+5.6 Figures not yet measured
+----------------------------
+
+The rows in the table below have no figure yet. Each stands open until a run has made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Row
+     - Limit
+     - Figure
+   * - model SNDR, near-full-scale sine, parameters from block simulations at tt, slow and fast
+     - at least 56 dB
+     - not yet measured
+   * - model SFDR, same record (stretch row)
+     - at least 68 dB
+     - not yet measured
+   * - largest code difference between model and transistors on the eight inputs at tt
+     - 1 LSB
+     - not yet measured
+   * - tester mode on transistors, CMP_OUT changing sign one code either side of +0.4 V and -0.4 V at every
+       corner
+     - sign change
+     - not yet measured
+   * - tester mode on transistors, largest terminal voltage at the edge of the tester range
+     - no row yet
+     - not yet measured
+
+6 Power-down and wake-up
+========================
+
+In power-down the analog blocks draw almost nothing, as the table below shows. The first row counts the currents of
+VDD, REFP and the IBIAS source together, with PD high, the clock running and a full-scale input applied. The other
+rows come from the bias cell's own bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 8 15 12 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Run
+   * - power-down current of the analog blocks
+     - 0.0075
+     - 0.013
+     - 0.733
+     - uA
+     - 5 at fast
+     - extracted core
+     - A
+   * - bias cell and IBIAS source current in power-down
+     - 0.0002
+     - 0.0009
+     - 0.095
+     - uA
+     - 2
+     - schematic
+     - A
+   * - bias settled within 1 % after release
+     - 105
+     - 153
+     - 199
+     - ns
+     - 300
+     - schematic
+     - A
+
+The logic's leakage from DVDD in power-down has not been simulated.
+
+After PD falls the IBIAS pin, which has risen to VDD while open, is pulled back down by the mirror, and the bias lines
+settle within 199 ns at slow. The phases restart with the clock, and both offset storages refresh in the first
+sampling phase. Every conversion of section 5.2 was started 1 us after PD fell, so a conversion started 1 us after
+release meets the linearity figures. A shorter wake-up has not been measured.
+
+7 Integration notes
+===================
+
+7.1 Supplies and decoupling
+---------------------------
+
+VDD and DVDD must be at the same voltage. The logic drives phase_gen and the DAC drivers directly, without level
+shifters, and every bench ties both supplies to one voltage. Every bench supplies them from ideal sources, so the
+supply decoupling and the bond-wire inductance that the macro needs have not been measured and must be provided by the
+chip. The bias lines are decoupled inside the macro by MIM capacitors of 18 um x 18 um on VBN and 40 um x 40 um (about
+2.4 pF) on VBP against the latch kickback.
+
+7.2 Reference
+-------------
+
+REFP - REFN must be 0.8 V. Each DAC driver switches its array's bottom plates between REFP and REFN at every rising
+clock edge of a bit cycle, and the bottom plates must settle to 10 bits before the latch phase. The figures of section
+5 hold for REFP and REFN driven through 50 ohm from stiff sources.
+
+7.3 Common mode
+---------------
+
+VCM must be 0.55 V and is the level at which both offset storages refresh. It feeds the comparator only, and the
+benches drive it through 1 kohm. The inputs must be centred on the same 0.55 V.
+
+7.4 Bias current
+----------------
+
+IBIAS must be a current of 10 uA sunk into the macro from a PMOS source at VDD. In power-down the pin is opened, so
+the source collapses to its leakage and the pin rises to VDD. The benches put 1 pF of pad capacitance on the pin.
+
+7.5 Input range and gain trim
+-----------------------------
+
+Each input must stay within 0.15 V to 0.95 V, the range over which the sampling switch's on-resistance is given. The
+top-plate parasitic of each array scales the DAC by alpha = Ctot / (Ctot + Cp). Apart from its offset, the code is
+then given by the formula below, rounded down and limited to 0 and 1023.
+
+.. code-block:: text
+
+    DOUT = 512 * (1 + Vin / (alpha * Vref))
+
+The full scale is therefore plus and minus alpha * Vref. The system trims this gain by taking the input as alpha * (2
+* DOUT / 1024 - 1) * Vref. The gain errors of section 5.2 (run A) correspond to alpha = 1 / (1 + gain error) of 0.987
+at tt, 0.988 at slow and 0.985 at fast, so alpha varies by about 0.2 % between the corners. The offset of -0.40 LSB to
+-0.53 LSB is left untrimmed.
+
+7.6 Tester mode
+---------------
+
+In a normal conversion the DAC follows the input, so the top plates stay near the common mode. In tester mode the DAC
+holds a fixed level, so the top plates can leave the rails. Tester mode is therefore allowed only while the following
+holds.
+
+.. code-block:: text
+
+    |Vin - alpha * (2 * TEST_CODE / 1024 - 1) * Vref| <= 0.8 V
+
+Outside that range a top plate passes VDD or goes below VSS, which forward-biases the junctions of the sampling
+switches and overstresses the oxide of the isolation and input devices (SAR ADC macro: architecture and budgets,
+section 4). For example, Vin = +0.8 V with TEST_CODE = 0 drives TOPP to about 1.34 V and TOPN below VSS (SAR ADC
+macro: design review findings, section 2, finding R14). Tester mode has been simulated in the logic's testbench only
+(run D). Its run on transistors is listed in section 5.6.
+
+7.7 Digital interface
+---------------------
+
+The outputs are sg13g2_stdcell drivers in the DVDD domain, timed into 10 fF. DOUT changes only at the end of a normal
+conversion, so it can be read at any time between DONE and the end of the next conversion.
