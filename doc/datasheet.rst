@@ -302,6 +302,9 @@ The figures come from the runs listed in the table below, named in the tables by
    * - F
      - ``signoff sim signoff/adc.toml power --corner tt``
      - 7915678
+   * - G
+     - ``signoff sim signoff/adc.toml tester --corner tt,slow,fast``
+     - working tree of 72be359
 
 5.2 Converter
 -------------
@@ -740,7 +743,53 @@ the routed layout with its extracted parasitics at the kit's slow and fast libra
      - routed layout
      - E
 
-5.6 Figures not yet measured
+5.6 Tester mode
+---------------
+
+Tester mode was simulated on transistors with the drawn core extracted. The macro first converts +0.4 V and -0.4 V
+in normal mode, and a second run holds each converted code and the code above it on the DAC in tester mode. A fifth
+frame holds +0.4 V against code 253, at the edge of the tester range of section 7.6. The results are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 10 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - From
+     - Run
+   * - codes converted at +0.4 V and -0.4 V
+     - 771, 252
+     - 771, 252
+     - 771, 252
+     - extracted core
+     - G
+   * - wrong CMP_OUT signs in 40 bit cycles (limit 0)
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - G
+   * - largest voltage across two terminals of a sampling-switch device at the range edge
+     - 1.151 V
+     - 1.223 V
+     - 1.344 V
+     - extracted core
+     - G
+   * - the same, above VDD
+     - 22.8 mV
+     - 22.8 mV
+     - 71.3 mV
+     - extracted core
+     - G
+
+The terminal voltage above VDD comes from the same edge overshoots of the phase drivers that leave bootstrap_stress
+unmet, and is 71.3 mV at slow.
+
+5.7 Figures not yet measured
 ----------------------------
 
 The rows in the table below have no figure yet. Each stands open until a run has made it.
@@ -760,13 +809,6 @@ The rows in the table below have no figure yet. Each stands open until a run has
      - not yet measured
    * - largest code difference between model and transistors on the eight inputs at tt
      - 1 LSB
-     - not yet measured
-   * - tester mode on transistors, CMP_OUT changing sign one code either side of +0.4 V and -0.4 V at every
-       corner
-     - sign change
-     - not yet measured
-   * - tester mode on transistors, largest terminal voltage at the edge of the tester range
-     - no row yet
      - not yet measured
 
 6 Power-down and wake-up
@@ -881,8 +923,8 @@ holds.
 Outside that range a top plate passes VDD or goes below VSS, which forward-biases the junctions of the sampling
 switches and overstresses the oxide of the isolation and input devices (SAR ADC macro: architecture and budgets,
 section 4). For example, Vin = +0.8 V with TEST_CODE = 0 drives TOPP to about 1.34 V and TOPN below VSS (SAR ADC
-macro: design review findings, section 2, finding R14). Tester mode has been simulated in the logic's testbench only
-(run D). Its run on transistors is listed in section 5.6.
+macro: design review findings, section 2, finding R14). Tester mode was simulated in the logic's testbench (run D)
+and on transistors (run G, section 5.6).
 
 7.7 Digital interface
 ---------------------
