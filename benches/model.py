@@ -283,7 +283,8 @@ def describe(params):
         lines.append(f"ctop_{side}_pf = {params[f'ctop_{side}_f'] * 1e12:.4f}")
     for side in "pn":
         errors = [1024 * params[f"weight_{side}_{bit}"] - 2 ** bit for bit in range(BITS)]
-        lines.append(f"weight_error_{side}_lsb = {max(errors, key=abs):.4f}")
+        # rounded first, so that a nominal array prints no -0.0000
+        lines.append(f"weight_error_{side}_lsb = {round(max(errors, key=abs), 4) + 0.0:.4f}")
     lines.append(f"dnl_max_lsb = {largest_dnl(params):.4f}")
     lines.append(f"offset_mv = {params['offset_v'] * 1e3:.4f}")
     lines.append(f"noise_uv = {params['noise_v'] * 1e6:.2f}")
