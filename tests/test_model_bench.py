@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model.py   known answers of the model bench's parameter steps
+# test_model_bench.py   known answers of the model bench
 # ----------------------------------------------------------------------------
 
 import os
