@@ -23,7 +23,7 @@ include mk/flow.mk
 circuits: circuits/cdac.sp
 
 circuits/cdac.sp: scripts/gen_cdac.py
-	$(PYTHON) scripts/gen_cdac.py > $@
+	$(PYTHON) scripts/gen_cdac.py --output $@
 
 # ============================================================================
 # Layout

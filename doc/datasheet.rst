@@ -305,6 +305,10 @@ The figures come from the runs listed in the table below, named in the tables by
    * - G
      - ``signoff sim signoff/adc.toml tester --corner tt,slow,fast``
      - working tree of 72be359
+   * - H
+     - ``signoff sim signoff/adc.toml model --corner tt,slow,fast --samples 5`` and ``signoff sim signoff/adc.toml
+       model_agreement --corner tt``
+     - d1c61cb
 
 5.2 Converter
 -------------
@@ -674,7 +678,9 @@ specification's.
 
 The sampling switch misses its stress row at every corner, by 24.8 mV at tt, 38.2 mV at slow and 28.5 mV at fast. Its
 boosted devices stay below VDD, but edge overshoots of 15 mV to 38 mV past the rails remain on its internal nodes, and
-at slow about half of the figure comes from the bench's own driver of the switch's enable. The row is pending.
+at slow about half of the figure comes from the bench's own driver of the switch's enable. Driven by phase_gen as in
+the macro, the switch's margin at slow is -68.1 mV instead (a scratch run of the bench, not kept), because phase_gen's
+TRK_B output overshoots VDD by 68 mV at its falling edge. The row is pending.
 
 The shortest benches of each block were also run at four corners that cross the sign-off corners' supply, temperature
 and passives (run C, drawn comparator core). Every row was met there except the switch's stress margin, whose worst
@@ -789,27 +795,74 @@ table below.
 The terminal voltage above VDD comes from the same edge overshoots of the phase drivers that leave bootstrap_stress
 unmet, and is 71.3 mV at slow.
 
-5.7 Figures not yet measured
-----------------------------
+5.7 Model
+---------
 
-The rows in the table below have no figure yet. Each stands open until a run has made it.
+The real-number model runs the logic's RTL with parameters simulated at each corner and mismatch sample, the DAC's
+weights and alpha from the cdac with its routing estimates, the comparator's threshold from a search that stops at
+0.1 mV, and its noise from .noise. Its figures on a -0.5 dBFS coherent sine of 4096 samples, five samples a corner,
+are given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 12 12 12 8 8 8
 
-   * - Row
+   * - Parameter
+     - Min
+     - Typ
+     - Max
      - Limit
-     - Figure
-   * - model SNDR, near-full-scale sine, parameters from block simulations at tt, slow and fast
+     - From
+     - Run
+   * - SNDR
+     - 61.00 dB
+     - 61.32 to 61.36 dB
+     - 61.37 dB
      - at least 56 dB
-     - not yet measured
-   * - model SFDR, same record (stretch row)
+     - model
+     - H
+   * - SFDR (stretch row)
+     - 80.17 dB
+     - 80.17 to 83.35 dB
+     - 83.35 dB
      - at least 68 dB
-     - not yet measured
-   * - largest code difference between model and transistors on the eight inputs at tt
-     - 1 LSB
-     - not yet measured
+     - model
+     - H
+   * - alpha from the cdac
+     - 0.98544
+     - 0.98676
+     - 0.98785
+     -
+     - schematic
+     - H
+   * - largest DNL of the arrays
+     - 0.10 LSB
+     -
+     - 0.15 LSB
+     -
+     - schematic
+     - H
+   * - comparator threshold, shortened history
+     - -0.18 mV
+     - -0.16 to +0.11 mV
+     - +0.25 mV
+     -
+     - extracted core
+     - H
+   * - comparator noise, .noise estimate
+     - 83 uV
+     - 88 to 90 uV
+     - 149 uV
+     -
+     - extracted core
+     - H
+   * - largest code difference from the transistors on the eight inputs, tt
+     -
+     - 0 LSB
+     -
+     - at most 1 LSB
+     - model and extracted core
+     - H
 
 6 Power-down and wake-up
 ========================

@@ -35,8 +35,9 @@ comment. `signoff run` uses the same decks, netlists and mismatch seeds, and a c
 printed the same figures to the last digit, with no stopped run (SIGNOFF OPEN on signoff/adc.toml, SIGNOFF PASS on
 signoff/comparator.toml).
 
-The logic, flow, power and tester figures come from later `signoff sim` runs: the logic bench on commit 2cb468f, the
-flow and the power bench on commit 7915678, and the tester bench at tt, slow and fast on the working tree of commit
+The logic, flow, power, model and tester figures come from later `signoff sim` runs: the logic bench on commit
+2cb468f, the flow and the power bench on commit 7915678, the model bench (5 samples a corner) and model_agreement on
+commit d1c61cb, and the tester bench at tt, slow and fast on the working tree of commit
 72be359, whose runner then printed two more intermediate values. Power adds the analog deck on transistors to the
 routed logic's power report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
 
@@ -77,6 +78,9 @@ The specification's rows and the project's rows are listed below.
 | phase_gen_reset_latch_gap (project) | ≥ 5 ns | 12.2 ns | slow | schematic | met |
 | phase_gen_pd_toggles (project) | 0 | 0 | all | schematic | met |
 | tester_decisions (project) | 0 | 0 wrong of 40 bit cycles | all | extracted | met |
+| model_sndr (5 samples) | ≥ 56 dB | 61.00 dB | fast | model, extracted parameters | met |
+| model_sfdr (5 samples, stretch) | ≥ 68 dB | 80.17 dB | tt | model, extracted parameters | met |
+| model_agreement | ≤ 1 LSB | 0 LSB | tt | model and extracted | met |
 | logic_failures | 0 | 0 | tt | RTL in Icarus | met |
 | logic_checks | ≥ 100 | 105593 | tt | RTL in Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | tt | RTL in Icarus | met |
@@ -116,6 +120,14 @@ best-fit line; at fast the codes rise in steps of exactly 141.
 | offset, gain error | -0.53 LSB, 1.32% | -0.53 LSB, 1.25% | -0.40 LSB, 1.48% |
 | error from the best-fit line | 0.464 LSB | 0.393 LSB | 0.000 LSB |
 
+The real-number model in model/ runs the SAR logic's own RTL in Icarus. Its parameters come from block simulations
+at the run's corner and mismatch sample: each array's bit weights and gain alpha from an .ac run of the cdac with its
+routing estimates (alpha 0.98676 at tt, 0.98785 at slow, 0.98544 at fast, largest DNL 0.10 to 0.15 LSB), the
+comparator's threshold from a search of shortened offset frames that stops at 0.1 mV (-0.18 to +0.25 mV), and its
+input-referred noise from .noise (83 to 149 uV). On a -0.5 dBFS coherent sine of 4096 samples the model gives an SNDR
+of 61.00 to 61.37 dB and an SFDR of 80.17 to 83.35 dB, and on the eight converter inputs at tt it gives exactly the
+transistors' codes.
+
 Tester mode was run on transistors at every corner. The macro first converts +0.4 V and -0.4 V (codes 771 and 252
 at tt, slow and fast), and a second run holds each code and the code above it in tester mode. CMP_OUT gave the right
 sign in all 40 bit cycles at each corner, high on the converted code and low on the next. A fifth frame holds
@@ -131,6 +143,7 @@ The planted faults are listed below. Each is a patch in tests/faults/ that signo
 | short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.91 mV at fast |
 | gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC (M1.b) |
 | bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25332 |
+| cdac_top_wire | top-plate routing estimate of the DAC typed as 650 fF for 65 fF, in generator and netlist | model_sndr, 34.2 to 38.4 dB |
 
 ## 3 Crossing corners
 
@@ -180,6 +193,8 @@ in section 2 unless noted. The offset bench runs 20 samples a corner, and its fi
 | phase_gen | 0.6 | 0.6 | 0.5 |
 | dac_driver | below 0.1 | below 0.1 | below 0.1 |
 | tester, two runs | 10.9 | 10.5 | 10.8 |
+| model, a sample | 1.2 to 2.0 | 1.3 to 2.0 | 1.5 to 1.6 |
+| model_agreement (converter deck and model) | 24.0 | | |
 | logic bench and reset test | below 0.1 | | |
 | flow bench (reads the routed result) | below 0.1 | | |
 
@@ -200,9 +215,10 @@ to be measured by a script of the project's own as well. The sign-off DRC runs t
 rule set, which checks both, and the project writes no check that signoff makes, so no such script exists. The
 noise figures are .noise estimates, because ngspice has no periodic noise analysis.
 
-The parts of the specification that are not built yet stand in signoff/pending with their reasons: the real-number
-model and its SNDR, SFDR and agreement rows, the logic's self-checking bench and reset test, its OpenROAD flow, the
-power row, the transistor run of tester mode, the model's and the logic's planted faults, and the datasheet.
+Every part of the specification is built. What is not met stands in signoff/pending with its reason: the project row
+bootstrap_stress, the architecture's CPU budgets of the offset sample and the converter, the offset history drift at
+fast, and the datasheet's plots. The power of the logic counts no glitches, because its switching activity comes from a
+zero-delay Icarus run, and the model has no settling, tracking bandwidth or comparator memory.
 
 ## 6 Building and testing
 
@@ -211,7 +227,7 @@ The table below lists the make targets.
 | Target | Does |
 |---|---|
 | `make` | generates the DAC netlist, compiles the logic for co-simulation and the model's testbenches, draws the comparator core into build/gds, and runs the logic through the OpenROAD flow into build/flow/sar_logic with its power report (about 70 s) |
-| `make plots` | redraws doc/comparator_core_layout.png from the GDS |
+| `make plots` | redraws doc/comparator_core_layout.png from the GDS, and the datasheet's plots from a sign-off run folder (PLOT_RUN) and the model's sine record (MODEL_CODES); needs matplotlib |
 | `make convert` | converts the eight DC inputs at typical and prints their codes |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of mk/crossings.toml |
 | `make test` | runs the unit tests and `signoff run` on every configuration in signoff/ |
