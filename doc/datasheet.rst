@@ -29,7 +29,7 @@ The macro offers the following features:
 2 Block diagram
 ===============
 
-The signal path is shown below, drawn by hand after the macro's top-level netlist. The comparator's isolation and
+The signal path of the macro's top-level netlist is shown below. The comparator's isolation and
 autozero switches are inside comparator_core, and the bias and phase_gen also take PD.
 
 .. code-block:: text
@@ -309,6 +309,9 @@ The figures come from the runs listed in the table below, named in the tables by
      - ``signoff sim signoff/adc.toml model --corner tt,slow,fast --samples 5`` and ``signoff sim signoff/adc.toml
        model_agreement --corner tt``
      - d1c61cb
+   * - I
+     - ``.ci/run`` in a clean clone, which runs ``signoff run signoff/adc.toml``
+     - 3df86fb
 
 5.2 Converter
 -------------
@@ -442,11 +445,14 @@ exactly 141, so their error from the best-fit line is zero.
      - 1004
      - 1005
 
-Plots of this transfer, of the offset samples of section 5.3 and of the model's spectrum are drawn by
-scripts/plot_datasheet.py (``make plots``) from one sign-off run folder holding all three corners and from a sine
-record of the model. No run of the present design holds all three corners in one folder yet, and the model has no
-record from parameters of block simulations yet, so the plots are not included. The differential nonlinearity and the
-dynamic figures are left to the model, whose figures are listed in section 5.6.
+The transfer at the three corners and each code's distance from its corner's best-fit line are plotted below. The
+plot was drawn by scripts/plot_datasheet.py (``make plots``) from the run folder of run I, whose codes are those of the
+table above. At fast every code lies on the line. The differential nonlinearity and the dynamic figures are left to
+the model, whose figures are listed in section 5.7.
+
+.. image:: converter_transfer.png
+   :alt: Converter transfer and best-fit line error at tt, slow and fast
+   :width: 500px
 
 5.3 Comparator
 --------------
@@ -568,6 +574,13 @@ The drawn core passed the checks given in the table below (run B).
      - match, 83 devices and 21 ports
    * - extracted wiring capacitance
      - 944 fF
+
+The offset samples of run I, 20 a corner on the extracted core, are plotted below with each corner's mean and
+3-sigma band against the limit of 1.0 mV.
+
+.. image:: comparator_offset.png
+   :alt: Comparator offset samples with their 3-sigma bands at tt, slow and fast
+   :width: 450px
 
 5.4 Blocks
 ----------
@@ -863,6 +876,13 @@ are given in the table below.
      - at most 1 LSB
      - model and extracted core
      - H
+
+The model's output spectrum for tt sample 1 of run I (SNDR 61.3 dB, SFDR 80.2 dB) is plotted below. Run I gave the
+same model figures as run H to the last digit.
+
+.. image:: model_spectrum.png
+   :alt: Model output spectrum, -0.5 dBFS sine, 4096 samples
+   :width: 500px
 
 6 Power-down and wake-up
 ========================

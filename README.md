@@ -11,6 +11,9 @@ input offset storage. There is no trim. The other blocks are plain: bootstrapped
 top-plate-sampled binary cap_cmim DAC with conventional switching, inverter DAC drivers and a bias mirrored from a
 bench current. The SAR control is SystemVerilog, co-simulated in ngspice through d_cosim.
 
+The datasheet, doc/datasheet.rst, gives the pins, the frame's timing, the electrical characteristics over the corners
+and the integration notes.
+
 ## 1 Block diagram
 
 ```
@@ -40,6 +43,9 @@ The logic, flow, power, model and tester figures come from later `signoff sim` r
 commit d1c61cb, and the tester bench at tt, slow and fast on the working tree of commit
 72be359, whose runner then printed two more intermediate values. Power adds the analog deck on transistors to the
 routed logic's power report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
+A clean-clone `.ci/run` of commit 3df86fb then printed the same figures for every row of both configurations, with no
+stopped run, and caught the three planted faults of signoff/adc.toml. It ended SIGNOFF OPEN on signoff/adc.toml, with
+bootstrap_stress the only open row (29 of 30 items passed), and SIGNOFF PASS on signoff/comparator.toml.
 
 ![Comparator core layout](doc/comparator_core_layout.png)
 
@@ -142,7 +148,7 @@ The planted faults are listed below. Each is a patch in tests/faults/ that signo
 |---|---|---|
 | short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.91 mV at fast |
 | gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC (M1.b) |
-| bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25332 |
+| bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25391 |
 | cdac_top_wire | top-plate routing estimate of the DAC typed as 650 fF for 65 fF, in generator and netlist | model_sndr, 34.2 to 38.4 dB |
 
 ## 3 Crossing corners
@@ -198,15 +204,17 @@ in section 2 unless noted. The offset bench runs 20 samples a corner, and its fi
 | logic bench and reset test | below 0.1 | | |
 | flow bench (reads the routed result) | below 0.1 | | |
 
-These are wall-clock minutes of single-threaded runs, read from the run folders (deck written to log closed) while
-up to eight runs shared the 8 cores, so they slightly overstate the CPU time; the schematic offset sample was timed
-alone (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets (1.5 CPU
-minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending; the 0.25 ns step
-cap of failure note 26 added about a fifth to each. The clean-clone `.ci/run` of commit b98ad17 took 59.5 minutes (379
-CPU minutes on 8 cores), above the aim of 30 and inside the 120 at which CI is cut. In that run signoff started the
-three converter corners only after the 60 offset samples, so they ran their last 25 minutes on three of the eight
-cores. Listing the converter bench first in signoff/adc.toml did not change that order (a second clean-clone run,
-stopped after three minutes), so the list is as it was.
+These are wall-clock minutes of single-threaded runs, read from the run folders (deck written to log closed) while up
+to eight runs shared the 8 cores, so they slightly overstate the CPU time; the schematic offset sample was timed alone
+(two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets (1.5 CPU minutes
+an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending; the 0.25 ns step cap of
+failure note 26 added about a fifth to each. The clean-clone `.ci/run` of commit 3df86fb took 80.8 minutes (`make
+test` in 4847 s on 8 cores), above the aim of 30 and inside the 120 at which CI is cut. Of that, the specification's
+rows took 67 minutes and the planted faults 12.5 (the DAC fault reruns the model bench's 15 samples). The offset
+samples alone take roughly 280 CPU minutes (60 samples of 4.3 to 5), about 35 minutes of the 8 cores, and signoff
+starts the three converter corners and model_agreement, 22 to 26 minutes each, only after them. The commit before the
+model, the tester and the flow, b98ad17, took 59.5 minutes. Listing the converter bench first in signoff/adc.toml did
+not change the order, so the list is as it was.
 
 ## 5 Checks not made here
 
@@ -216,9 +224,9 @@ rule set, which checks both, and the project writes no check that signoff makes,
 noise figures are .noise estimates, because ngspice has no periodic noise analysis.
 
 Every part of the specification is built. What is not met stands in signoff/pending with its reason: the project row
-bootstrap_stress, the architecture's CPU budgets of the offset sample and the converter, the offset history drift at
-fast, and the datasheet's plots. The power of the logic counts no glitches, because its switching activity comes from a
-zero-delay Icarus run, and the model has no settling, tracking bandwidth or comparator memory.
+bootstrap_stress, the architecture's CPU budgets of the offset sample and the converter, and the offset history drift
+at fast. The power of the logic counts no glitches, because its switching activity comes from a zero-delay Icarus run,
+and the model has no settling, tracking bandwidth or comparator memory.
 
 ## 6 Building and testing
 

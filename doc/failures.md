@@ -96,8 +96,8 @@ The bench keeps the kit drivers, gear and the default step. A whole run at tt (s
 finished in 20 minutes of one thread, with an error of 0.452 LSB from the best-fit line. That is above the
 architecture's 15 CPU minutes, so the time-out of the bench is 45 minutes, and the CPU budget stays unmet.
 
-Two more settings were run at slow after the cap of entry 26 (commit 14f2721, the deck that `signoff sim` wrote, run by
-hand on one thread). The trapezoidal rule took 18.0 CPU minutes and a 0.5 ns cap with gear 19.1, each with the codes
+Two more settings were run at slow after the cap of entry 26 (commit 14f2721, the deck that `signoff sim` wrote, run
+directly in ngspice on one thread). The trapezoidal rule took 18.0 CPU minutes and a 0.5 ns cap with gear 19.1, each with the codes
 of the bench's own run (19 to 1004), and both together stopped at 20.7 us. The bench keeps gear and the 0.25 ns cap,
 and the budget of 15 CPU minutes stays unmet after three attempts.
 
@@ -197,7 +197,7 @@ offset storage, and at fast it reaches the input divided only by the gain of abo
 doubled their width and length (2u and 4u by 0.26u), which quarters their area-scaled mismatch variance. The same
 20 samples at fast (`signoff sim signoff/adc.toml comparator_offset --corner fast --schematic`, commit 7cdc7ed) then
 gave a 3-sigma band of -0.67 to +0.61 mV. Two of those runs stopped on the IBIAS node (entry 22), and the two
-samples were repeated by hand with 1 pF of pad capacitance on that pin, which the bench now has.
+samples were repeated outside signoff with 1 pF of pad capacitance on that pin, which the bench now has.
 
 ## 18 Kick on the bias lines
 
@@ -256,8 +256,8 @@ removed still took 15.5 of its 25 s, because phase_gen's edges set about 3400 of
 KLU and more Newton iterations did not help, and a looser trtol of 50 moved the gain-stage output by 0.26 mV, so it
 was not used. The budget stays unmet.
 
-A second attempt on the drawn core (tt sample 1, commit 14f2721, run by hand with the deck that `signoff sim` wrote)
-measured where a frame spends its time. The first frame took 43 s, with 7651 time points and 26363 Newton iterations,
+A second attempt on the drawn core (tt sample 1, commit 14f2721, run directly in ngspice from the deck that `signoff
+sim` wrote) measured where a frame spends its time. The first frame took 43 s, with 7651 time points and 26363 Newton iterations,
 and 36 s of it went to loading the device models (about 340 PSP transistors, 200 of them in phase_gen's standard
 cells). Between edges the 0.25 ns cap of entry 26 sets the step, at 42 points in every 10.4 ns; the edges after each
 clock transition add about 200 points a cycle. Whole samples with other integration settings gave the figures below,
