@@ -213,8 +213,9 @@ test` in 4847 s on 8 cores), above the aim of 30 and inside the 120 at which CI 
 rows took 67 minutes and the planted faults 12.5 (the DAC fault reruns the model bench's 15 samples). The offset
 samples alone take roughly 280 CPU minutes (60 samples of 4.3 to 5), about 35 minutes of the 8 cores, and signoff
 starts the three converter corners and model_agreement, 22 to 26 minutes each, only after them. The commit before the
-model, the tester and the flow, b98ad17, took 59.5 minutes. Listing the converter bench first in signoff/adc.toml did
-not change the order, so the list is as it was.
+model, the tester and the flow, b98ad17, took 59.5 minutes, and a second clean-clone run of 148ade0, which changed
+only documents, PNGs and signoff/pending, took 79.4 minutes (`make test` in 4764 s) with the same figures. Listing the
+converter bench first in signoff/adc.toml did not change the order, so the list is as it was.
 
 ## 5 Checks not made here
 

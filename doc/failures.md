@@ -379,3 +379,14 @@ the comparator or the whole macro (comparator_offset, comparator_resolve, conver
 now cap the time step at 0.25 ns, and phase_gen's bench no longer needs its lowered pivot threshold. The cap costs
 about a fifth more CPU time in an offset frame (55 s in place of about 46 s at slow) and raises the converter to about
 25 CPU minutes at tt.
+
+## 27 Tester bench read wrong decisions in its second transient
+
+The first tester deck ran the normal conversions and the tester frames as two transients in one ngspice session,
+with `reset` between them. The conversions gave codes 771 and 252 at tt, but in the second transient CMP_OUT read
+low in all 40 bit cycles, including the frames held on the converted codes, where it must read high (`signoff sim
+signoff/adc.toml tester --corner tt`, working tree of commit 14f2721). The same tester frames run alone showed DEC
+and CMP_OUT high and V(TOPP) - V(TOPN) at +0.68 mV from 0.9 us to 1.4 us. So the cause was the bench: the logic's
+Icarus process behind d_cosim is not restarted by `reset`, so its time and state run on from the first transient.
+The fix runs the two stages as two ngspice sessions from benches/tester.py, which passes the converted codes to
+the second. CMP_OUT then gave the right sign in all 40 bit cycles at tt, slow and fast.
