@@ -4,9 +4,8 @@
 * Parameters
 * ============================================================================
 
-* DAC-like source and storage
+* DAC-like source
 .param ctop   = 6.5p
-.param cof    = 150f
 
 * ============================================================================
 * Sources
@@ -51,6 +50,10 @@ VPD      pd      0  0
 * simulation temperature, for kT/C
 BTEMP    tsim    0  V=temper
 
+* the kit's MIM of Cof's size in comparator_core, for its kT/C at the corner
+VCOF     cofs    0  DC 0 AC 1
+XCOF     cofs    0  cap_cmim w=10u l=10u
+
 * The gain-stage inputs float once the feedback opens, so they are held at
 * their autozero level through 1 GOhm. Gate leakage of about 1 pA would pull a
 * larger resistor far off, and this one's noise lies mostly below 1 kHz,
@@ -75,6 +78,12 @@ CDEC     dec    0  5f
 
 .control
 set num_threads=1
+
+* Cof at 1 MHz
+ac lin 1 1meg 1meg
+let cof = abs(i(vcof))/(2*pi*1e6)
+set cof = "$&cof"
+destroy all
 
 * autozero state
 op
@@ -116,13 +125,15 @@ let dec_uv = 1e6*onoise_total/$total_gain
 
 * stored noise and kT/C of both Cof, referred through the preamplifier
 let az_uv = 1e6*$az_out/$preamp_gain
-let ktc_uv = 1e6*sqrt(2*$kt/150e-15)/$preamp_gain
+let ktc_uv = 1e6*sqrt(2*$kt/$cof)/$preamp_gain
+let cof_ff = 1e15*$cof
 let noise_mv = 1e-3*sqrt(dec_uv^2 + az_uv^2 + ktc_uv^2)
 
 echo "preamp_gain = $preamp_gain"
 echo "total_gain = $total_gain"
 echo "decision_noise_uv = $&dec_uv"
 echo "autozero_noise_uv = $&az_uv"
+echo "cof_ff = $&cof_ff"
 echo "cof_ktc_uv = $&ktc_uv"
 echo "noise_mv = $&noise_mv"
 .endc

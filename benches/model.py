@@ -12,19 +12,17 @@ benches/comparator_noise.sp, each run with the sign-off header and netlist.
 
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import deck  # noqa: E402
+
 BITS = 10
 GROUPS = [str(bit) for bit in range(BITS)] + ["d"]
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-STOPPED = re.compile(r"timestep too small|time step too small|frame stopped", re.IGNORECASE)
 DEFAULT_SEED = 1
 
 # threshold search, volts between the top plates
@@ -34,60 +32,7 @@ MARGIN = 0.005e-3
 MAX_FRAMES = 7
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# ============================================================================
-# Decks
-# ============================================================================
-
-def parse_figures(text):
-    """Last value printed under each name as "name = number"."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
-def run_deck(source, name, workdir, needed, params=None):
-    """Runs a bench deck through the sign-off header and netlist.
-
-    params replaces the value of ".param NAME = ..." lines of the deck.
-    """
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    with open(os.path.join(ROOT, source)) as handle:
-        body = handle.read().split("\n", 1)[1]
-    body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
-    for key, value in (params or {}).items():
-        pattern = re.compile(rf"^\.param\s+{key}\s*=.*$", re.MULTILINE)
-        body, count = pattern.subn(f".param {key} = {value!r}", body)
-        if count != 1:
-            raise BenchError(f"{source}: no single .param {key}")
-
-    deck = os.path.join(workdir, f"{name}.sp")
-    log = os.path.join(workdir, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{body}")
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    with open(log, "w") as handle:
-        handle.write(output)
-
-    # A stopped time step voids the run even when the deck went on.
-    if run.returncode != 0 or STOPPED.search(output):
-        raise BenchError(f"{name} failed (exit {run.returncode}), see {name}.log")
-    figures = parse_figures(run.stdout)
-    missing = [key for key in needed if key not in figures or not math.isfinite(figures[key])]
-    if missing:
-        raise BenchError(f"{name} printed no {', '.join(missing)}, see {name}.log")
-    return figures
+BenchError = deck.DeckError
 
 
 # ============================================================================
@@ -226,7 +171,7 @@ def offset_frame(workdir):
     def frame(vtest):
         nonlocal count
         count += 1
-        figures = run_deck("benches/model_offset.sp", f"offset_frame_{count}", workdir,
+        figures = deck.run("benches/model_offset.sp", f"offset_frame_{count}", workdir,
                            ["plate_v", "stage_v", "decision"], {"vtest": vtest})
         print(f"# offset frame {count}: vtest {vtest * 1e3:+.4f} mV, plates "
               f"{figures['plate_v'] * 1e3:+.4f} mV, gain stage {figures['stage_v'] * 1e3:+.2f} mV, "
@@ -242,36 +187,88 @@ def offset_frame(workdir):
 
 PARAMETER_NAMES = (["alpha_p", "alpha_n"]
                    + [f"weight_{side}_{bit}" for side in "pn" for bit in range(BITS)]
-                   + ["ctop_p_f", "ctop_n_f", "offset_v", "noise_v", "temp_k"])
+                   + ["ctop_p_f", "ctop_n_f", "offset_v", "noise_v", "stored_noise_v", "temp_k"])
+
+# bounds of a sound value, as the model checks them
+RANGES = {
+    "alpha": ("(0, 1]", lambda value: 0.0 < value <= 1.0),
+    "weight": ("(0, 1)", lambda value: 0.0 < value < 1.0),
+    "ctop": ("(0, 1 nF)", lambda value: 0.0 < value < 1e-9),
+    "offset_v": ("(-0.1, 0.1) V", lambda value: -0.1 < value < 0.1),
+    "noise_v": ("[0, 0.1) V", lambda value: 0.0 <= value < 0.1),
+    "stored_noise_v": ("[0, 0.1) V", lambda value: 0.0 <= value < 0.1),
+    "temp_k": ("[200, 400) K", lambda value: 200.0 <= value < 400.0),
+}
+
+
+def check_ranges(params):
+    for name in PARAMETER_NAMES:
+        bounds, sound = RANGES.get(name) or RANGES[name.split("_")[0]]
+        if not (math.isfinite(params[name]) and sound(params[name])):
+            raise BenchError(f"{name} = {params[name]!r} lies outside {bounds}")
 
 
 def write_parameters(path, params, comment):
     missing = [name for name in PARAMETER_NAMES if name not in params]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
+    check_ranges(params)
     with open(path, "w") as handle:
         for line in comment:
             handle.write(f"# {line}\n")
         for name in PARAMETER_NAMES:
-            handle.write(f"{name:<12} {params[name]:.10g}\n")
+            handle.write(f"{name:<15} {params[name]:.10g}\n")
+
+
+def kelvin(celsius):
+    return 273.15 + celsius
+
+
+def comparator_parameters(threshold_v, noise):
+    """Offset and noise of the model's comparator, in volts.
+
+    The threshold is the plate differential at which DEC rises, which the
+    model subtracts from the residue. The noise bench's decision part is
+    drawn at every decision, and its autozero and Cof kT/C parts, which the
+    storages hold for a whole frame, once a conversion.
+    """
+    decision = 1e-6 * noise["decision_noise_uv"]
+    stored = 1e-6 * math.hypot(noise["autozero_noise_uv"], noise["cof_ktc_uv"])
+    total = 1e-3 * noise["noise_mv"]
+    if not math.isclose(math.hypot(decision, stored), total, rel_tol=0.01):
+        raise BenchError(f"noise parts of {math.hypot(decision, stored) * 1e3:.4f} mV "
+                         f"do not add up to noise_mv = {noise['noise_mv']}")
+    return {"offset_v": threshold_v, "noise_v": decision, "stored_noise_v": stored}
+
+
+NOISE_FIGURES = ["noise_mv", "decision_noise_uv", "autozero_noise_uv", "cof_ktc_uv"]
 
 
 def block_parameters(workdir):
     """Simulates the blocks and returns the model's parameters."""
-    dac_figures = run_deck("benches/model_dac.sp", "dac", workdir,
+    dac_figures = deck.run("benches/model_dac.sp", "dac", workdir,
                            [f"gain_{side}_{group}" for side in "pn" for group in GROUPS]
                            + ["ctop_p_f", "ctop_n_f"])
     params = dac_parameters(dac_figures)
 
     offset, width, frames = search_threshold(offset_frame(workdir))
-    params["offset_v"] = offset
     print(f"# threshold bracket {width * 1e3:.4f} mV wide after {frames} frames")
 
-    noise = run_deck("benches/comparator_noise.sp", "noise", workdir, ["noise_mv"])
-    params["noise_v"] = 1e-3 * noise["noise_mv"]
+    noise = deck.run("benches/comparator_noise.sp", "noise", workdir, NOISE_FIGURES)
+    params.update(comparator_parameters(offset, noise))
 
-    params["temp_k"] = 273.15 + float(os.environ["SIGNOFF_TEMP"])
+    params["temp_k"] = kelvin(float(os.environ["SIGNOFF_TEMP"]))
+    check_ranges(params)
     return params
+
+
+def weight_errors_lsb(params, side):
+    """Weight error of each bit of one array in LSB of the differential DAC.
+
+    A code step moves one unit in each array, so one unit of one array is
+    half an LSB.
+    """
+    return [0.5 * (1024 * params[f"weight_{side}_{bit}"] - 2 ** bit) for bit in range(BITS)]
 
 
 def describe(params):
@@ -282,12 +279,13 @@ def describe(params):
     for side in "pn":
         lines.append(f"ctop_{side}_pf = {params[f'ctop_{side}_f'] * 1e12:.4f}")
     for side in "pn":
-        errors = [1024 * params[f"weight_{side}_{bit}"] - 2 ** bit for bit in range(BITS)]
         # rounded first, so that a nominal array prints no -0.0000
-        lines.append(f"weight_error_{side}_lsb = {round(max(errors, key=abs), 4) + 0.0:.4f}")
+        worst = max(weight_errors_lsb(params, side), key=abs)
+        lines.append(f"weight_error_{side}_lsb = {round(worst, 4) + 0.0:.4f}")
     lines.append(f"dnl_max_lsb = {largest_dnl(params):.4f}")
     lines.append(f"offset_mv = {params['offset_v'] * 1e3:.4f}")
     lines.append(f"noise_uv = {params['noise_v'] * 1e6:.2f}")
+    lines.append(f"stored_noise_uv = {params['stored_noise_v'] * 1e6:.2f}")
     lines.append(f"temp_k = {params['temp_k']:.2f}")
     return lines
 

@@ -9,36 +9,18 @@ power from the flow's report. Without that report no total is printed and
 the command fails, because an analog-only figure is not the macro's power.
 """
 
+import math
 import os
-import re
-import subprocess
 import sys
+
+import deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOGIC_REPORT = os.path.join(ROOT, "build", "flow", "sar_logic", "power.rpt")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run_deck(workdir):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    with open(os.path.join(ROOT, "benches", "power.sp")) as handle:
-        body = handle.read().split("\n", 1)[1]
-    deck = os.path.join(workdir, "power_run.sp")
-    with open(deck, "w") as handle:
-        handle.write("* power run\n")
-        handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write(body.replace(".include circuits/", f".include {ROOT}/circuits/"))
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, "power_run.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if run.returncode != 0 or "analog_uw" not in figures:
-        raise RuntimeError(f"power deck failed (exit {run.returncode}), see power_run.log")
+def analog_power_uw(workdir):
+    figures = deck.run("benches/power.sp", "power_run", workdir, ["analog_uw"])
     return figures["analog_uw"]
 
 
@@ -49,17 +31,20 @@ def logic_power_uw(path):
         for line in handle:
             fields = line.split()
             if fields and fields[0] == "Total" and len(fields) >= 5:
-                return 1e6 * float(fields[4])
+                power = 1e6 * float(fields[4])
+                if not (math.isfinite(power) and power > 0.0):
+                    raise RuntimeError(f"logic power of {fields[4]} W in {path}")
+                return power
     raise RuntimeError(f"no Total line in {path}")
 
 
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     try:
-        analog = run_deck(workdir)
+        analog = analog_power_uw(workdir)
         print(f"analog_power_uw = {analog:.2f}")
         logic = logic_power_uw(LOGIC_REPORT)
-    except (KeyError, OSError, RuntimeError) as error:
+    except (KeyError, OSError, ValueError, RuntimeError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     print(f"logic_power_uw = {logic:.2f}")

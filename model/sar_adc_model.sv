@@ -23,7 +23,7 @@ module sar_adc_model (
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real TWO_PI    = 6.283185307179586;
-  localparam int  ENTRIES   = 27;
+  localparam int  ENTRIES   = 28;
 
   // ==========================================================================
   // Parameters
@@ -37,6 +37,7 @@ module sar_adc_model (
   real ctop_n_f;
   real offset_v;
   real noise_v;
+  real stored_noise_v;
   real temp_k;
 
   string names [ENTRIES];
@@ -48,7 +49,7 @@ module sar_adc_model (
   endtask
 
   // Entry order: alpha_p, alpha_n, weight_p_0..9, weight_n_0..9, ctop_p_f,
-  // ctop_n_f, offset_v, noise_v, temp_k.
+  // ctop_n_f, offset_v, noise_v, stored_noise_v, temp_k.
   function automatic void name_entries();
     names[0] = "alpha_p";
     names[1] = "alpha_n";
@@ -60,7 +61,8 @@ module sar_adc_model (
     names[23] = "ctop_n_f";
     names[24] = "offset_v";
     names[25] = "noise_v";
-    names[26] = "temp_k";
+    names[26] = "stored_noise_v";
+    names[27] = "temp_k";
   endfunction
 
   task automatic read_parameters(input string path);
@@ -93,7 +95,8 @@ module sar_adc_model (
       fields = $sscanf(line, "%s %g %s", name, value, rest);
       if (name == "")
         continue;
-      if (fields != 2 || value != value)
+      // NaN and infinities, such as 1e999 read as a real
+      if (fields != 2 || value != value || value > 1.0e300 || value < -1.0e300)
         fail($sformatf("%s line %0d: unparsable entry '%s'", path, number, name));
 
       index = -1;
@@ -122,8 +125,9 @@ module sar_adc_model (
     ctop_p_f = values[22];
     ctop_n_f = values[23];
     offset_v = values[24];
-    noise_v  = values[25];
-    temp_k   = values[26];
+    noise_v        = values[25];
+    stored_noise_v = values[26];
+    temp_k         = values[27];
 
     // ranges
     if (!(alpha_p > 0.0 && alpha_p <= 1.0 && alpha_n > 0.0 && alpha_n <= 1.0))
@@ -133,8 +137,12 @@ module sar_adc_model (
         fail($sformatf("%s: weight_p_%0d and weight_n_%0d must lie in (0, 1)", path, i, i));
     if (!(ctop_p_f > 0.0 && ctop_n_f > 0.0))
       fail($sformatf("%s: ctop_p_f and ctop_n_f must be positive", path));
-    if (!(noise_v >= 0.0 && temp_k >= 0.0))
-      fail($sformatf("%s: noise_v and temp_k must not be negative", path));
+    if (!(offset_v > -0.1 && offset_v < 0.1))
+      fail($sformatf("%s: offset_v must lie within 0.1 V", path));
+    if (!(noise_v >= 0.0 && noise_v < 0.1 && stored_noise_v >= 0.0 && stored_noise_v < 0.1))
+      fail($sformatf("%s: noise_v and stored_noise_v must lie in [0, 0.1) V", path));
+    if (!(temp_k >= 0.0 && temp_k < 1000.0))
+      fail($sformatf("%s: temp_k must lie in [0, 1000) K", path));
   endtask
 
   // ==========================================================================
@@ -219,12 +227,14 @@ module sar_adc_model (
   // Only a fall from a known high samples, because the X to 0 of reset at
   // time zero is an edge too.
   real        sampled_v;
+  real        stored_v;
   logic [9:0] plates_p_sampled;
   logic [9:0] plates_n_sampled;
   logic       sample_before;
 
   initial begin
     sampled_v        = 0.0;
+    stored_v         = 0.0;
     plates_p_sampled = ~10'd512;
     plates_n_sampled = 10'd512;
     sample_before    = 1'b0;
@@ -235,6 +245,8 @@ module sar_adc_model (
       sampled_v = VINP - VINN
                 + $sqrt(BOLTZMANN * temp_k / ctop_p_f) * normal()
                 - $sqrt(BOLTZMANN * temp_k / ctop_n_f) * normal();
+      // the offset storages keep their sampled noise for the whole frame
+      stored_v         = stored_noise_v * normal();
       plates_p_sampled = ~DACP;
       plates_n_sampled = ~DACN;
     end
@@ -283,7 +295,7 @@ module sar_adc_model (
   always @(negedge CLK)
     if (ready && CONV === 1'b1) begin
       residue_v = top_difference();
-      DEC <= residue_v - offset_v + noise_v * normal() > 0.0;
+      DEC <= residue_v - offset_v - stored_v + noise_v * normal() > 0.0;
     end
 
 endmodule

@@ -24,7 +24,7 @@ def ideal_code(volts, shift=0.0, gain=1.0):
     return min(1023, max(0, math.ceil(512 + (volts - shift) / (gain * LSB_VOLTS)) - 1))
 
 
-class ModelRuns(unittest.TestCase):
+class ModelCase(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
@@ -52,6 +52,8 @@ class ModelRuns(unittest.TestCase):
                 handle.write("".join(f"{volts!r}\n" for volts in inputs))
         return run_model.run("dc", params, seed, out, input_file)
 
+
+class ModelRuns(ModelCase):
     def test_ideal_codes(self):
         self.assertEqual(self.convert(IDEAL), [ideal_code(v) for v in INPUTS])
         self.assertEqual(self.convert(IDEAL), [25, 164, 303, 442, 581, 720, 859, 998])
@@ -92,6 +94,47 @@ class ModelRuns(unittest.TestCase):
         self.assertLess(rms, 3.3e-3)
 
 
+class Draws:
+    """The model's splitmix64 and Box-Muller draws, for known answers."""
+
+    MASK = (1 << 64) - 1
+
+    def __init__(self, seed):
+        self.state = seed & self.MASK
+
+    def uniform(self):
+        self.state = (self.state + 0x9E3779B97F4A7C15) & self.MASK
+        mixed = self.state
+        mixed = ((mixed ^ (mixed >> 30)) * 0xBF58476D1CE4E5B9) & self.MASK
+        mixed = ((mixed ^ (mixed >> 27)) * 0x94D049BB133111EB) & self.MASK
+        mixed ^= mixed >> 31
+        return ((mixed >> 11) + 1.0) / 9007199254740992.0
+
+    def normal(self):
+        radius = math.sqrt(-2.0 * math.log(self.uniform()))
+        return radius * math.cos(2.0 * math.pi * self.uniform())
+
+
+class StoredNoise(ModelCase):
+    def test_once_a_conversion(self):
+        # Each frame draws both plates' kT/C and the stored noise at the
+        # sampling instant, then one decision noise in each of ten bit
+        # cycles. With only stored noise every frame converts exactly the
+        # input less its one draw.
+        codes = self.convert(self.params(stored_noise_v="0.01"), seed=3, inputs=[0.0] * 12)
+        draws = Draws(3)
+        expected = []
+        for _ in range(12):
+            draws.normal()
+            draws.normal()
+            stored = 0.01 * draws.normal()
+            for _ in range(10):
+                draws.normal()
+            expected.append(ideal_code(-stored))
+        self.assertEqual(codes, expected)
+        self.assertGreater(len(set(codes)), 4)
+
+
 class BadParameters(unittest.TestCase):
     def run_cli(self, params):
         with tempfile.TemporaryDirectory() as folder:
@@ -113,6 +156,31 @@ class BadParameters(unittest.TestCase):
         run = self.run_cli(os.path.join(CASES, "model_garbled.params"))
         self.assertNotEqual(run.returncode, 0)
         self.assertIn("unparsable entry 'weight_n_3'", run.stderr)
+
+    def test_not_finite(self):
+        # 1e999 reads as an infinite real
+        for entry, value in (("noise_v", "1e999"), ("offset_v", "-1e999"), ("alpha_p", "nan")):
+            with self.subTest(entry=entry), tempfile.TemporaryDirectory() as folder:
+                path = self.replaced(folder, entry, value)
+                run = self.run_cli(path)
+                self.assertNotEqual(run.returncode, 0)
+                self.assertIn(f"'{entry}'", run.stderr)
+
+    def test_out_of_range(self):
+        for entry, value in (("noise_v", "0.5"), ("stored_noise_v", "-1e-6"),
+                             ("offset_v", "0.2"), ("temp_k", "1e4")):
+            with self.subTest(entry=entry), tempfile.TemporaryDirectory() as folder:
+                run = self.run_cli(self.replaced(folder, entry, value))
+                self.assertNotEqual(run.returncode, 0)
+                self.assertIn(entry, run.stderr)
+
+    def replaced(self, folder, entry, value):
+        path = os.path.join(folder, "bad.params")
+        with open(IDEAL) as source, open(path, "w") as handle:
+            for line in source:
+                fields = line.split()
+                handle.write(f"{entry} {value}\n" if fields and fields[0] == entry else line)
+        return path
 
     def test_missing_file(self):
         run = self.run_cli(os.path.join(CASES, "no_such_file.params"))

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# deck.py   bench decks through the sign-off header and netlist
+# ----------------------------------------------------------------------------
+"""Writes a bench deck behind the sign-off header and netlist, runs ngspice
+on it and returns the figures that it printed as "name = number".
+
+A run is void, as in sign-off, when ngspice exits non-zero, reports an error
+or a failed measure, or shows a stopped time step, and when a figure that
+the caller needs is missing or not a finite number.
+"""
+
+import math
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|[-+]?(?:inf|nan))\s*$", re.IGNORECASE)
+STOPPED = re.compile(r"timestep too small|time step too small|frame stopped|transient stopped",
+                     re.IGNORECASE)
+FAILED = re.compile(r"^\s*(error\b.*|.*\bmeas\w*\b.*\bfailed!?)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Output
+# ============================================================================
+
+def parse_figures(text):
+    """Last value printed under each name, infinities and NaN included."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def void_reason(returncode, output):
+    """Why a run is void, or None."""
+    if returncode != 0:
+        return f"exit {returncode}"
+    stopped = STOPPED.search(output)
+    if stopped:
+        return f"stopped time step ({stopped.group(0)})"
+    failed = FAILED.search(output)
+    if failed:
+        return f"ngspice reported: {failed.group(1).strip()}"
+    return None
+
+
+def require(figures, needed, name):
+    """Fails on a needed figure that is missing or not finite."""
+    bad = [key for key in needed if key not in figures or not math.isfinite(figures[key])]
+    if bad:
+        raise DeckError(f"{name} printed no finite {', '.join(bad)}, see {name}.log")
+    return figures
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def compose(source, title, params=None, settings=None, functions=None):
+    """Deck text: title, header, netlist, control settings and the body.
+
+    params replaces the value of ".param NAME = ..." lines of the body,
+    functions the arguments and body of ".func NAME(...) {...}" lines, and
+    settings become "set NAME = VALUE" lines of a leading control block.
+    """
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(os.path.join(ROOT, source)) as handle:
+        body = handle.read().split("\n", 1)[1]
+    body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param\s+{key}\s*=.*$", re.MULTILINE)
+        body, count = pattern.subn(f".param {key} = {value!r}", body)
+        if count != 1:
+            raise DeckError(f"{source}: no single .param {key}")
+    for key, definition in (functions or {}).items():
+        pattern = re.compile(rf"^\.func\s+{key}\b.*$", re.MULTILINE)
+        body, count = pattern.subn(lambda _: f".func {key}{definition}", body)
+        if count != 1:
+            raise DeckError(f"{source}: no single .func {key}")
+
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if settings:
+        lines.append(".control")
+        lines += [f"set {key} = {value}" for key, value in settings.items()]
+        lines.append(".endc")
+    return "\n".join(lines) + "\n" + body
+
+
+def run(source, name, workdir, needed, params=None, settings=None, echo=None, functions=None):
+    """Runs a deck in workdir and returns its figures.
+
+    echo, a compiled pattern, picks lines of the output to print as they are.
+    """
+    deck = os.path.join(workdir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(compose(source, name, params, settings, functions))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+
+    if echo is not None:
+        for line in result.stdout.splitlines():
+            if echo.search(line):
+                print(line)
+
+    reason = void_reason(result.returncode, output)
+    if reason:
+        raise DeckError(f"{name} is void, {reason}, see {name}.log")
+    return require(parse_figures(result.stdout), needed, name)
