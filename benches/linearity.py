@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# linearity.py   best-fit line error of converted DC inputs
+# linearity.py   integer codes against their best-fit line
 # ----------------------------------------------------------------------------
-"""Best-fit line error of a few DC conversions.
+"""Distance of eight converted DC inputs from their best-fit line.
 
-Reads lines of "input_volts code" and prints inl_lsb (largest distance of a
-code from the least-squares line), offset_lsb and gain_error_pct against the
-ideal transfer code = 512 + vin / LSB with LSB = 1.5625 mV.
+Reads lines of "input_volts code". The figure inl_lsb is the largest
+distance of an integer code from the least-squares line, so it holds up to
+half an LSB of quantization besides the converter's own error. INL and DNL
+proper come from the transition search on the model. The offset is taken
+against the code centre 511.5, because the codes round down and an ideal
+converter's line runs through 511.5 + vin / LSB.
 """
 
 import math
@@ -14,8 +17,8 @@ import os
 import sys
 
 LSB_VOLTS = 0.8 * 2 / 1024
-MID_CODE = 512
-MIN_POINTS = 3
+CODE_CENTRE = 511.5
+POINTS = 8
 
 
 class LinearityError(ValueError):
@@ -41,8 +44,8 @@ def read_points(text):
         if code != int(code) or not 0 <= code <= 1023:
             raise LinearityError(f"line {number}: code {fields[1]} is not a 10-bit integer")
         points.append((volts, int(code)))
-    if len(points) < MIN_POINTS:
-        raise LinearityError(f"{len(points)} points, at least {MIN_POINTS} needed")
+    if len(points) != POINTS:
+        raise LinearityError(f"{len(points)} points, exactly {POINTS} needed")
     if len({volts for volts, _ in points}) < 2:
         raise LinearityError("all inputs are equal, no line can be fitted")
     return points
@@ -65,7 +68,7 @@ def linearity(points):
     return {
         "inl_lsb": abs(worst),
         "inl_signed_lsb": worst,
-        "offset_lsb": intercept - MID_CODE,
+        "offset_lsb": intercept - CODE_CENTRE,
         "gain_error_pct": 100.0 * (slope * LSB_VOLTS - 1.0),
     }
 

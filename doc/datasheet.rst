@@ -318,7 +318,9 @@ The figures come from the runs listed in the table below, named in the tables by
 
 The converter's figures are given in the table below. The linearity figures come from eight DC inputs from -0.76 V to
 +0.76 V, each converted 1 us after power-down release, with offset and gain error taken from the best-fit line before
-any trim.
+any trim. The offset is taken against the code centre 511.5, because the codes round down. The linearity figure is the
+largest distance of an integer code from the best-fit line, so it holds up to half an LSB of quantization besides the
+converter's own error. INL and DNL come from the transition search on the model (section 5.7).
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +350,7 @@ any trim.
      -
      - design
      -
-   * - error from the best-fit line, eight inputs
+   * - integer codes from their best-fit line, eight inputs
      - 0.000
      - 0.464
      - 0.464
@@ -356,10 +358,10 @@ any trim.
      - 1.0 at tt, 2.0 at every corner
      - extracted core
      - A
-   * - offset
-     - -0.53
-     - -0.53
-     - -0.40
+   * - offset, against code centre 511.5
+     - -0.03
+     - -0.03
+     - +0.10
      - LSB
      -
      - extracted core
@@ -402,7 +404,7 @@ one. The logic's part is the routed power report of the logic with its switching
 run. Power was simulated at tt only, where the specification gives its limit.
 
 The codes of the eight inputs are given in the table below (run A, extracted core). At fast the codes rise in steps of
-exactly 141, so their error from the best-fit line is zero.
+exactly 141, because the spacing of 0.2171 V is 141.00 LSB there, so their distance from the best-fit line is zero.
 
 .. list-table::
    :header-rows: 1
@@ -979,8 +981,8 @@ then given by the formula below, rounded down and limited to 0 and 1023.
 
 The full scale is therefore plus and minus alpha * Vref. The system trims this gain by taking the input as alpha * (2
 * DOUT / 1024 - 1) * Vref. The gain errors of section 5.2 (run A) correspond to alpha = 1 / (1 + gain error) of 0.987
-at tt, 0.988 at slow and 0.985 at fast, so alpha varies by about 0.2 % between the corners. The offset of -0.40 LSB to
--0.53 LSB is left untrimmed.
+at tt, 0.988 at slow and 0.985 at fast, so alpha varies by about 0.2 % between the corners. The offset of -0.03 LSB to
++0.10 LSB against the code centre 511.5 is left untrimmed.
 
 7.6 Tester mode
 ---------------

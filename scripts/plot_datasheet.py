@@ -199,7 +199,7 @@ def draw_transfer(plt, points, path, source):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True,
                                           gridspec_kw={"height_ratios": [3, 2]})
     span = [-0.8, 0.8]
-    upper.plot(span, [linearity.MID_CODE + v / linearity.LSB_VOLTS for v in span],
+    upper.plot(span, [linearity.CODE_CENTRE + v / linearity.LSB_VOLTS for v in span],
                color="#909090", linestyle="--", label="ideal")
     width = 0.012
     for index, corner in enumerate(CORNERS):

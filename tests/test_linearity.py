@@ -2,6 +2,7 @@
 # test_linearity.py   known answers of the best-fit line error
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 import sys
@@ -16,8 +17,8 @@ INPUTS = [-0.76 + k * 0.2171 for k in range(8)]
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def ideal(volts):
-    return round(512 + volts / linearity.LSB_VOLTS)
+def ideal(volts, shift=0.0):
+    return math.floor(512 + shift + volts / linearity.LSB_VOLTS)
 
 
 def points_with(errors):
@@ -26,10 +27,21 @@ def points_with(errors):
 
 class KnownAnswers(unittest.TestCase):
     def test_ideal_line(self):
-        result = linearity.linearity([(v, 512 + 640 * v) for v in (-0.5, 0.0, 0.5)])
+        result = linearity.linearity([(v, 511.5 + 640 * v) for v in (-0.5, 0.0, 0.5)])
         self.assertAlmostEqual(result["inl_lsb"], 0.0, places=9)
         self.assertAlmostEqual(result["offset_lsb"], 0.0, places=9)
         self.assertAlmostEqual(result["gain_error_pct"], 0.0, places=9)
+
+    def test_ideal_quantizer_has_no_offset(self):
+        # against code 512 these codes gave -0.40 LSB, which was only rounding
+        result = linearity.linearity([(v, ideal(v)) for v in INPUTS])
+        self.assertLess(abs(result["offset_lsb"]), 0.15)
+        self.assertLessEqual(result["inl_lsb"], 0.5)
+
+    def test_shifted_quantizer_in_both_directions(self):
+        for shift in (2.0, -2.0, 1.0, -1.0):
+            result = linearity.linearity([(v, ideal(v, shift)) for v in INPUTS])
+            self.assertAlmostEqual(result["offset_lsb"], shift, delta=0.15)
 
     def test_one_code_off(self):
         # +4 on the fifth of eight points: the mean takes 0.5 and the slope
@@ -92,13 +104,20 @@ class BadInput(unittest.TestCase):
         self.assertNotEqual(run.returncode, 0)
         self.assertNotIn("inl_lsb", run.stdout)
 
-    def test_too_few_points(self):
+    def test_exactly_eight_points(self):
+        lines = [f"{v:.4f} {ideal(v)}" for v in INPUTS]
+        self.assertEqual(len(linearity.read_points("\n".join(lines))), 8)
         with self.assertRaises(linearity.LinearityError):
-            linearity.read_points("0.1 576\n0.2 640\n")
+            linearity.read_points("\n".join(lines[:7]))
+        with self.assertRaises(linearity.LinearityError):
+            linearity.read_points("\n".join(lines + ["0.7700 1004"]))
+        with self.assertRaises(linearity.LinearityError):
+            linearity.read_points("0.1 576\n0.2 640\n0.3 704\n")
 
     def test_code_out_of_range(self):
+        lines = [f"{v:.4f} {ideal(v)}" for v in INPUTS[:7]] + ["0.7597 1024"]
         with self.assertRaises(linearity.LinearityError):
-            linearity.read_points("0.1 576\n0.2 640\n0.3 1024\n")
+            linearity.read_points("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -110,8 +110,11 @@ runs (failure note 26). The history drift at fast, 0.112 mV, stays above the arc
 | slow | -0.67 to +0.60 mV | -0.32 to +0.32 mV | 0.035 mV | 0.091 mV |
 | fast | -0.75 to +0.73 mV | -0.35 to +0.37 mV | 0.038 mV | 0.112 mV |
 
-The converter converts the eight inputs below at every corner. The error is the largest distance of a code from the
-best-fit line; at fast the codes rise in steps of exactly 141.
+The converter converts the eight inputs below at every corner. Its figure is the largest distance of an integer code
+from the codes' best-fit line, so it holds up to half an LSB of quantization besides the converter's own error. At
+fast it is 0.000 LSB only because the inputs' spacing of 0.2171 V is exactly 141.00 LSB there. INL and DNL proper come
+from the transition search on the model. The offset is taken against the code centre 511.5, because the codes round
+down.
 
 | Input (V) | Code at tt | Code at slow | Code at fast |
 |---|---|---|---|
@@ -123,8 +126,8 @@ best-fit line; at fast the codes rise in steps of exactly 141.
 | 0.3255 | 723 | 722 | 723 |
 | 0.5426 | 863 | 863 | 864 |
 | 0.7597 | 1004 | 1004 | 1005 |
-| offset, gain error | -0.53 LSB, 1.32% | -0.53 LSB, 1.25% | -0.40 LSB, 1.48% |
-| error from the best-fit line | 0.464 LSB | 0.393 LSB | 0.000 LSB |
+| offset, gain error | -0.03 LSB, 1.32% | -0.03 LSB, 1.25% | +0.10 LSB, 1.48% |
+| integer codes from the best-fit line | 0.464 LSB | 0.393 LSB | 0.000 LSB |
 
 The real-number model in model/ runs the SAR logic's own RTL in Icarus. Its parameters come from block simulations
 at the run's corner and mismatch sample: each array's bit weights and gain alpha from an .ac run of the cdac with its
