@@ -1,5 +1,7 @@
 * model_dac: bit gains and top-plate capacitance of both arrays
 
+.include circuits/sar_adc.sp
+
 * ============================================================================
 * Parameters
 * ============================================================================
@@ -85,14 +87,13 @@ ITOPP    0      topp DC 0 AC 0
 ITOPN    0      topn DC 0 AC 0
 
 * ============================================================================
-* DUT, wired as in sar_adc
+* DUT, the macro's own sampling network
 * ============================================================================
 
 XBIAS    ibias vbn vbp pd vdd vss bias
-XSWP     vinp topp trk trk_b vdd vss bootstrap_switch
-XSWN     vinn topn trk trk_b vdd vss bootstrap_switch
-XDACP    topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd vss cdac
-XDACN    topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd vss cdac
+XSAMPLE  vinp vinn topp topn trk trk_b
++        bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd
++        bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd vdd vss sar_sampling
 XCOMP    topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
 +        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
