@@ -152,7 +152,7 @@ The planted faults are listed below. Each is a patch in tests/faults/ that signo
 | short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.91 mV at fast |
 | gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC (M1.b) |
 | bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25391 |
-| cdac_top_wire | top-plate routing estimate of the DAC typed as 650 fF for 65 fF, in generator and netlist | model_sndr, 34.2 to 38.4 dB |
+| bit_lines_transposed | bit lines B8 and B7 of the N array transposed where the sampling network instantiates its cdac | model_sndr, 21.24 dB at tt (`signoff sim` of the patched copy) |
 
 ## 3 Crossing corners
 
