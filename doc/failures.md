@@ -390,3 +390,49 @@ and CMP_OUT high and V(TOPP) - V(TOPN) at +0.68 mV from 0.9 us to 1.4 us. So the
 Icarus process behind d_cosim is not restarted by `reset`, so its time and state run on from the first transient.
 The fix runs the two stages as two ngspice sessions from benches/tester.py, which passes the converted codes to
 the second. CMP_OUT then gave the right sign in all 40 bit cycles at tt, slow and fast.
+
+## 28 Converter offset taken against code 512
+
+The converter's offset was printed as -0.40 to -0.53 LSB at the three corners, and the README and the datasheet gave
+it as the macro's offset. The cause was the measurement. The codes round down, so an ideal converter's best-fit line
+runs through 511.5 + vin / LSB, and benches/linearity.py took the intercept against 512. Its tests were built on a
+rounding quantizer, so they could not see it. The fix takes the offset against the code centre 511.5, requires
+exactly eight points, and tests the figure on a rounding-down quantizer in both directions: an ideal quantizer gives
++0.10 LSB on the eight inputs (against 512 it gave -0.40), and quantizers shifted by one and two codes either way
+give their shift within 0.15 LSB (`python3 -m unittest tests.test_linearity`; four of its tests fail on the old
+code). The codes of the last run then give -0.03 LSB at tt and slow and +0.10 LSB at fast. The eight-point figure is
+now named for what it is, the largest distance of an integer code from the best-fit line, with up to half an LSB of
+quantization in it.
+
+## 29 Model agreement blind to wrong model parameters
+
+Eight transistor codes at tt stayed within 1 LSB of the model for any model offset between -1.66 and +1.66 mV, with
+the offset's sign flipped, the noise doubled or wrong weights, so model_agreement tested only alpha. The inputs were
+spaced evenly, most of them far from a code transition. The fix places each of the eight inputs 0.25 LSB from a
+transition of the noiseless model, on alternating sides, compares the transistors with the noiseless model as well
+as with the noisy one, and prints the range of model offset and of alpha over which the codes still agree. Each step
+from a bench figure to a model parameter (noise in volts, the parts of the noise adding up, the offset's sign,
+kelvin, alpha of each array, weight error in LSB of the differential DAC) got a unit test that fails on its one-line
+slip (`python3 -m unittest tests.test_model_bench tests.test_model_agreement`). Cof's kT/C in the noise bench is now
+taken from the kit's cap_cmim at the corner (151.6 fF and 33.6 uV at tt), and the model draws the stored parts of the
+comparator noise once a conversion.
+
+## 30 Garbled bench figures passed into the model
+
+The model read a noise of 1e999 as infinity and converted with it, the deck runner in benches/model.py did not void
+a run on a failed measure (ngspice keeps the previous value), model_agreement took any number of points from three,
+and the test that fed NaN asserted nothing. The fix moves the deck runner of model.py, power.py, tester.py and
+model_agreement.py into benches/deck.py, which voids a run on a non-zero exit, an error line, a failed measure or a
+stopped time step, and refuses a needed figure that is missing or not finite. The model refuses an entry that is not
+a number, not finite or outside its range, and model_agreement requires exactly eight points. Each case has a test
+that fails on the old code (`python3 -m unittest tests.test_deck tests.test_model tests.test_model_agreement`).
+
+## 31 Top-plate route lost with the drawn array
+
+The 65 fF top-plate estimate lived in the array's schematic, so it would leave with it once the array is drawn,
+while the route from the array to its switch and to the comparator belongs to no drawn cell. The model's alpha from
+the array alone would then miss 15 to 30 fF, and every 13 fF moves alpha by 0.2 %, a code at +-0.76 V. The fix puts
+the switches, the arrays and the estimated wires between them (20 fF on each top plate, 10 fF on each bit line) in a
+sampling-network level of circuits/sar_adc.sp, which the model's DAC bench instantiates as well. The model bench at
+tt on the schematic array, which still carried its own 65 fF, then gave alpha 0.98376 (`signoff sim signoff/adc.toml
+model --corner tt`, commit e47e980).
