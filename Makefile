@@ -2,11 +2,12 @@
 # Makefile   build, convert and test the SAR ADC macro
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-KLAYOUT ?= klayout
-KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON        ?= python3
+PYTHON_EXE    ?= python3
+SIGNOFF       ?= signoff
+KLAYOUT       ?= klayout
+KIT_KLAYOUT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all circuits layout plots convert crossings test unit signoff clean
 
@@ -29,11 +30,15 @@ circuits/cdac.sp: scripts/gen_cdac.py
 # Layout
 # ============================================================================
 
-layout: build/gds/comparator_core.gds
+layout: build/gds/comparator_core.gds build/gds/cdac.gds
 
 build/gds/comparator_core.gds: scripts/draw_comparator.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=$@ -r scripts/draw_comparator.py
+
+build/gds/cdac.gds: scripts/draw_cdac.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) scripts/draw_cdac.py --output $@
 
 # The pictures are committed, so they are remade only on request. The
 # datasheet plots need matplotlib, a finished sign-off run at tt, slow and

@@ -14,9 +14,8 @@ UNIT_WIDTH = "2u"
 UNIT_LENGTH = "2u"
 BITS = 10
 
-# routing estimates, fF
-TOP_WIRE = 65.0
-BOTTOM_WIRE_PER_UNIT = 0.3
+# ring of dummy units around the 32 x 32 array, as scripts/draw_cdac.py draws it
+DUMMIES = 4 * 33
 
 RULE = "* " + "-" * 76
 TITLE = "* " + "=" * 76
@@ -45,13 +44,10 @@ def netlist():
             name = f"XC{node[1:]}_{index:03d}"
             lines.append(f"{name:<10}TOP  {node:<3} cap_cmim w={UNIT_WIDTH} l={UNIT_LENGTH}")
 
-    lines += ["", TITLE, "* Estimated wire loads", TITLE, ""]
-    lines.append("* top-plate routing, about 1% of the array")
-    lines.append(f"{'CWTOP':<10}TOP  VSS {TOP_WIRE:g}f")
-    lines.append("")
-    lines.append(f"* bottom-plate routing, {BOTTOM_WIRE_PER_UNIT:g} fF a unit")
-    for node, units in groups():
-        lines.append(f"{'CW' + node:<10}{node:<4} VSS {BOTTOM_WIRE_PER_UNIT * units:g}f")
+    lines += ["", TITLE, f"* Dummy ring, {DUMMIES} units with both plates on VSS", TITLE, ""]
+    for index in range(DUMMIES):
+        name = f"XCDUM_{index:03d}"
+        lines.append(f"{name:<10}VSS  VSS cap_cmim w={UNIT_WIDTH} l={UNIT_LENGTH}")
 
     lines += ["", ".ends cdac", ""]
     return "\n".join(lines)
