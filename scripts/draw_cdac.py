@@ -38,10 +38,10 @@ LAYERS = {
     "TopMetal2.text": (134, 25),
 }
 
-PITCH = 4400             # leaves TopMetal1 room between the mesh and the ring
+PITCH = 4400             # leaves TopMetal1 room between the rows and the ring
 PLATE = 3200             # the PCell's Metal5 bottom plate
-MESH = 2200              # TopMetal1 strips of the top plate, wide enough for TopVia2
-MESH_END = 1900          # mesh beyond the outer units' centres
+ROW = 2200               # TopMetal1 rows of the top plate, wide enough for TopVia2
+ROW_END = 1900           # rows beyond the outer units' centres
 RING = 1640              # TopMetal1 strip over the dummies
 LINE = 240               # Metal4 bit line
 LINE_PITCH = 460         # bit lines under a centre column
@@ -55,7 +55,7 @@ BUS_PITCH = 800
 BUS_GAP = 1000           # between the ring's plates and the first bus
 BUS_MARGIN = 300         # bus beyond its outermost line
 PORT_LENGTH = 1500       # port stubs below the last bus
-TOP_WIDTH = 2000         # TopMetal2 exit of the top plate
+TOP_WIDTH = 2000         # TopMetal2 spines and exit of the top plate
 TOP_REACH = 1000         # TopMetal2 beyond the ring's plates
 
 
@@ -170,22 +170,29 @@ def main():
     far = (PLACES - 1) * PITCH
 
     # ------------------------------------------------------------------------
-    # Top plate: TopMetal1 mesh over the inner units
+    # Top plate: TopMetal1 rows joined on TopMetal2
     # ------------------------------------------------------------------------
 
-    first, last = PITCH - MESH_END, UNITS * PITCH + MESH_END
+    # The rows are joined by TopMetal2 spines over the two outer columns
+    # rather than by TopMetal1 columns. Columns, or a spine on the axis, lie
+    # over the bit lines between the plates and add to the small bits.
+    axis = (UNITS // 2) * PITCH + PITCH // 2
+    first, last = PITCH - ROW_END, UNITS * PITCH + ROW_END
     for number in range(1, UNITS + 1):
         centre = number * PITCH
-        drawing.box("TopMetal1", first, centre - MESH // 2, last, centre + MESH // 2)
-        drawing.box("TopMetal1", centre - MESH // 2, first, centre + MESH // 2, last)
+        drawing.box("TopMetal1", first, centre - ROW // 2, last, centre + ROW // 2)
+        for x in (PITCH, UNITS * PITCH):
+            drawing.square("TopVia2", x, centre, TOP_VIA2)
 
-    # exit on TopMetal2 at the north edge, on the axis and over the dummies
-    exit_x, exit_y = (UNITS // 2) * PITCH + PITCH // 2, UNITS * PITCH
+    half = TOP_WIDTH // 2
+    for x in (PITCH, UNITS * PITCH):
+        drawing.box("TopMetal2", x - half, PITCH - half, x + half, UNITS * PITCH + half)
+
+    # exit to the north edge on the axis, over the dummies
     north = far + half_plate + TOP_REACH
-    drawing.square("TopVia2", exit_x, exit_y, TOP_VIA2)
-    drawing.box("TopMetal2", exit_x - TOP_WIDTH // 2, exit_y - TOP_WIDTH // 2,
-                exit_x + TOP_WIDTH // 2, north)
-    drawing.label("TopMetal2", "TOP", exit_x, north - TOP_WIDTH // 2)
+    drawing.square("TopVia2", axis, UNITS * PITCH, TOP_VIA2)
+    drawing.box("TopMetal2", axis - half, UNITS * PITCH - half, axis + half, north)
+    drawing.label("TopMetal2", "TOP", axis, north - half)
 
     # ------------------------------------------------------------------------
     # Dummy ring: both plates on VSS
