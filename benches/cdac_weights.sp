@@ -4,8 +4,8 @@
 * Sources
 * ============================================================================
 
-* 1 V on the top plate with every bit line at AC ground, so each bit
-* source carries the current of its own coupling to TOP only
+* The top plate is driven and every bit line is held at AC ground, which
+* leaves in each bit source only the current of that bit's coupling to TOP.
 VTOP      top      0        dc 0 ac 1
 VB9       b9       0        dc 0
 VB8       b8       0        dc 0
