@@ -151,10 +151,10 @@ set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
 +    v(cmp_out) v(vdd) v(vinp) v(vinn) v(xadc.topp) v(xadc.topn)
 +    v(xadc.trk) v(xadc.trk_b)
-+    v(xadc.xswp.gate) v(xadc.xswp.top) v(xadc.xswp.bottom) v(xadc.xswp.pass)
-+    v(xadc.xswp.release) v(xadc.xswp.cascode) v(xadc.xswp.hold)
-+    v(xadc.xswn.gate) v(xadc.xswn.top) v(xadc.xswn.bottom) v(xadc.xswn.pass)
-+    v(xadc.xswn.release) v(xadc.xswn.cascode) v(xadc.xswn.hold)
++    v(xadc.xsample.xswp.gate) v(xadc.xsample.xswp.top) v(xadc.xsample.xswp.bottom) v(xadc.xsample.xswp.pass)
++    v(xadc.xsample.xswp.release) v(xadc.xsample.xswp.cascode) v(xadc.xsample.xswp.hold)
++    v(xadc.xsample.xswn.gate) v(xadc.xsample.xswn.top) v(xadc.xsample.xswn.bottom) v(xadc.xsample.xswn.pass)
++    v(xadc.xsample.xswn.release) v(xadc.xsample.xswn.cascode) v(xadc.xsample.xswn.hold)
 
 * The largest step is 0.25 ns, as in the converter bench (failure note 26).
 set tmax = 0.25n
@@ -271,13 +271,13 @@ let worst  = 0
 * switch on the P side
 let input  = v(vinp)
 let output = v(xadc.topp)
-let gate   = v(xadc.xswp.gate)
-let top    = v(xadc.xswp.top)
-let bottom = v(xadc.xswp.bottom)
-let pass   = v(xadc.xswp.pass)
-let rel    = v(xadc.xswp.release)
-let node   = v(xadc.xswp.cascode)
-let hold   = v(xadc.xswp.hold)
+let gate   = v(xadc.xsample.xswp.gate)
+let top    = v(xadc.xsample.xswp.top)
+let bottom = v(xadc.xsample.xswp.bottom)
+let pass   = v(xadc.xsample.xswp.pass)
+let rel    = v(xadc.xsample.xswp.release)
+let node   = v(xadc.xsample.xswp.cascode)
+let hold   = v(xadc.xsample.xswp.hold)
 let worst = larger(worst, trio(input, gate, output))
 let worst = larger(worst, larger(span(top, bottom), well(top, gate, supply, top)))
 let worst = larger(worst, larger(trio(input, gate, bottom), well(gate, pass, top, top)))
@@ -291,13 +291,13 @@ let worst = larger(worst, larger(well(hold, en, supply, supply), trio(hold, en, 
 * switch on the N side
 let input  = v(vinn)
 let output = v(xadc.topn)
-let gate   = v(xadc.xswn.gate)
-let top    = v(xadc.xswn.top)
-let bottom = v(xadc.xswn.bottom)
-let pass   = v(xadc.xswn.pass)
-let rel    = v(xadc.xswn.release)
-let node   = v(xadc.xswn.cascode)
-let hold   = v(xadc.xswn.hold)
+let gate   = v(xadc.xsample.xswn.gate)
+let top    = v(xadc.xsample.xswn.top)
+let bottom = v(xadc.xsample.xswn.bottom)
+let pass   = v(xadc.xsample.xswn.pass)
+let rel    = v(xadc.xsample.xswn.release)
+let node   = v(xadc.xsample.xswn.cascode)
+let hold   = v(xadc.xsample.xswn.hold)
 let worst = larger(worst, trio(input, gate, output))
 let worst = larger(worst, larger(span(top, bottom), well(top, gate, supply, top)))
 let worst = larger(worst, larger(trio(input, gate, bottom), well(gate, pass, top, top)))

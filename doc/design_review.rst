@@ -8,8 +8,10 @@ SAR ADC macro: design review findings
 The converter plan was reviewed before design work, with concrete cases worked by hand through headroom, range,
 stability, logic sequences and CPU time. A second reading of the plan added five cases on the phase order, tester
 mode, power-down and the offset measurement. A third reading, of the landed first cut probed node by node, added
-findings R10 to R14 on the offset bench, the history memory, stopped time steps, CPU time and tester mode. Each finding is kept below with the case that fails, its severity, the
-fix and the run that covers it. A row marked pending names the part that is not built yet.
+findings R10 to R14 on the offset bench, the history memory, stopped time steps, CPU time and tester mode. A
+fourth reading, of the drawn core and the measurement code, added R15 to R29. Of these, R15 to R20, R24 and R27 are
+taken up below. R21 to R23, R25, R26 and R29 belong to burst mode and R28 to the drawn top level, and neither is
+built yet. Each finding is kept below with the case that fails, its severity, the fix and the run that covers it. A row marked pending names the part that is not built yet.
 
 2 Findings
 ==========
@@ -142,3 +144,34 @@ The table below lists every finding of the three readings.
      - Tester mode is specified for an input within 0.8 V of the tested DAC level.
      - The tester bench's frame at that edge, which prints the largest terminal voltage of the sampling switches
        (1.151 V at slow, where VDD is 1.08 V, from the same phase-edge overshoots as bootstrap_stress).
+   * - R18
+     - The converter's offset was taken against code 512 while the codes round down, so an ideal converter printed
+       -0.40 to -0.50 LSB, and the documents gave that as the macro's offset.
+     - medium
+     - The offset is taken against the code centre 511.5 on exactly eight points, the tests use a rounding-down
+       quantizer in both directions, and the eight-point figure is named as the distance of integer codes from
+       their best-fit line.
+     - tests/test_linearity.py (four of its tests fail on the old code); the converter at tt, slow and fast.
+   * - R19
+     - Eight transistor codes at tt agreed with the model for any model offset within +-1.66 mV, a flipped offset
+       sign, doubled noise or wrong weights, and one-line slips from bench figures to model parameters passed every
+       unit test.
+     - high
+     - Inputs placed 0.25 LSB from transitions of the noiseless model, the agreeing ranges of offset and alpha
+       printed, a unit test for each conversion from a bench figure to a parameter, weight errors in LSB of the
+       differential DAC, Cof's kT/C from the cell at the corner, stored noise drawn once a conversion.
+     - model_agreement at tt; tests/test_model_bench.py, tests/test_model_agreement.py, tests/test_model.py.
+   * - R20
+     - The model converted with a noise of 1e999, the deck runner kept the last value of a failed measure, and
+       model_agreement took any number of points from three.
+     - medium
+     - One deck runner in benches/deck.py that voids a run on a failed measure, an error or a stopped step and
+       refuses non-finite figures, finite ranges in the model, exactly eight points.
+     - tests/test_deck.py, tests/test_model.py, tests/test_model_agreement.py.
+   * - R27
+     - The 65 fF top-plate estimate lived in the array's schematic and would leave with it, while the route between
+       cells belongs to no drawn cell, and every 13 fF moves alpha by 0.2 %.
+     - medium
+     - The switches, arrays and estimated wires between cells form a sampling-network level of sar_adc, which the
+       model's DAC bench instantiates with the extracted array.
+     - model_agreement at tt, and the model bench at every corner.
