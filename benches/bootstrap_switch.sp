@@ -4,10 +4,14 @@
 * Parameters
 * ============================================================================
 
-* conversion frame, track phase first
+* Conversion frame of twelve clocks. SAMPLE rises at the start of a frame
+* (first) and falls on the falling edge of clock 1, so the track phase
+* lasts about 1.5 clocks plus the phase generator's two RC steps.
 .param period = 1u
-.param track  = 160n
+.param tck    = {period/12}
 .param first  = 100n
+.param track  = {1.5*tck}
+.param tlog   = 0.3n
 .param edge   = 1n
 
 * Ron test current, off again well before the end of the track phase
@@ -24,11 +28,19 @@
 * ============================================================================
 
 VDD       vdd      0        {vdd}
+VSS       vss      0        0
 
-* track phase through kit inverters, as from phase_gen
-VTRACK    track    0        PULSE(0 {vdd} {first} {edge} {edge} {track-edge} {period})
-XTRACKB   en_b     track    vdd 0 sg13g2_inv_2
-XTRACK    en       en_b     vdd 0 sg13g2_inv_2
+* clock, and SAMPLE and CONV as the logic gives them one clock-to-output
+* delay late: SAMPLE from clock 0 to the falling edge of clock 1, CONV from
+* clock 2 to clock 12
+VCLK      clks     0        PULSE(0 {vdd} {first} {edge} {edge} {tck/2-edge} {tck})
+RCLK      clks     clk      50
+VSAMPLE   samples  0        PULSE(0 {vdd} {first+tlog} 0.2n 0.2n {1.5*tck-0.2n} {period})
+VCONV     convs    0        PULSE(0 {vdd} {first+2*tck+tlog} 0.2n 0.2n {10*tck-0.2n} {period})
+VPD       pds      0        0
+RSAMPLE   samples  sample   200
+RCONV     convs    conv     200
+RPD       pds      pd       200
 
 * input: 0.95 V for two frames, 0.85 V down to 0.15 V, then 0.15 V again
 VIN       in_src   0        PWL(0 0.95
@@ -42,22 +54,31 @@ VIN       in_src   0        PWL(0 0.95
 +  {first+8*period+change} 0.25 {first+8*period+change+edge} 0.15)
 RIN       in_src   in       200
 
+* the other input of the pair, around the 0.55 V common mode
+BINN      inn_src  0        V = 1.1 - v(in_src)
+RINN      inn_src  inn      200
+
 * DAC top plate and test current
 CTOP      out      0        6.5p
+CTOPN     outn     0        6.5p
 ITEST     out      0        PULSE(0 {itest} {first+tload} {edge} {edge} {tdrop-tload} {period})
-.ic v(out)=0.95
+.ic v(out)=0.95 v(outn)=0.15
 
 * ============================================================================
 * DUT
 * ============================================================================
 
-XDUT      in out en en_b vdd 0 bootstrap_switch
+* the macro's phase generator and the pair of switches on TRK and TRK_B
+XPHASE    clk sample conv pd az az_b short short_b en en_b iso iso_b equal equal_b
++         grst grst_b latch latch_b vdd vss phase_gen
+XDUT      in  out  en en_b vdd vss bootstrap_switch
+XPAIR     inn outn en en_b vdd vss bootstrap_switch
 
 * ============================================================================
 * Control
 * ============================================================================
 
-.save v(vdd) v(in) v(out) v(en) v(en_b) v(xdut.gate) v(xdut.top) v(xdut.bottom)
+.save v(vdd) v(in) v(out) v(en) v(en_b) v(xphase.trkn) v(xdut.gate) v(xdut.top) v(xdut.bottom)
 +     v(xdut.pass) v(xdut.release) v(xdut.cascode) v(xdut.hold)
 
 .csparam period = {period}
@@ -70,7 +91,7 @@ XDUT      in out en en_b vdd 0 bootstrap_switch
 
 .control
 set num_threads=1
-tran 0.2n 11u
+tran 0.2n 11u 0 0.25n
 
 * ============================================================================
 * Ron, two-point difference in frames 2 to 10 (0.95 V down to 0.15 V)

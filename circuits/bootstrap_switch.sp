@@ -20,7 +20,10 @@ XBOOST    TOP      BOTTOM   cap_cmim w=15u l=15u
 
 * recharge in hold, n-well on the boosted node
 XCHARGE   TOP      GATE     VDD      TOP   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XBOTTOM   BOTTOM   HOLD     VSS      VSS   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* XBOTTOM carries the boost capacitor's current while GATE charges at
+* turn-on. At 4u BOTTOM dipped 20 mV below VSS at the fast corner.
+XBOTTOM   BOTTOM   HOLD     VSS      VSS   sg13_lv_nmos w=6u   l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Long and narrow, because GATE stays boosted for about 1 ns after BOTTOM
 * falls at turn-off, and meanwhile this device drains IN and, through the
@@ -29,7 +32,9 @@ XBOTTOM   BOTTOM   HOLD     VSS      VSS   sg13_lv_nmos w=4u   l=0.13u as=1.36p 
 XINPUT    IN       GATE     BOTTOM   VSS   sg13_lv_nmos w=0.3u l=2u    as=0.10p ad=0.10p ps=1.28u  pd=1.28u
 
 XPASS     GATE     PASS     TOP      TOP   sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XSTART    PASS     EN       BOTTOM   VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+
+* long, so that PASS and then GATE move slowly enough for XBOTTOM to hold BOTTOM
+XSTART    PASS     EN       BOTTOM   VSS   sg13_lv_nmos w=0.3u l=0.4u  as=0.10p ad=0.10p ps=1.28u  pd=1.28u
 
 * weak, so that the release below wins at once when BOTTOM is low
 XFOLLOW   PASS     GATE     BOTTOM   VSS   sg13_lv_nmos w=0.3u l=2u    as=0.10p ad=0.10p ps=1.28u  pd=1.28u
@@ -58,8 +63,10 @@ XCASCODE  GATE     VDD      CASCODE  VSS   sg13_lv_nmos w=1u   l=0.13u as=0.34p 
 XPULLDOWN CASCODE  PASS     BOTTOM   VSS   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XPULLUP   CASCODE  EN_B     VDD      VDD   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
-* holds CASCODE while it floats between the EN_B edge and PASS rising
-XSTEADY   CASCODE  VSS      cap_cmim w=4u l=4u
+* Holds CASCODE while it floats between the EN_B edge and PASS rising. At
+* turn-off GATE first rises with BOTTOM, and 16 um2 let CASCODE follow it
+* to 17 mV above VDD.
+XSTEADY   CASCODE  VSS      cap_cmim w=6u l=6u
 
 * ============================================================================
 * Hold timing
@@ -67,9 +74,10 @@ XSTEADY   CASCODE  VSS      cap_cmim w=4u l=4u
 
 * HOLD falls slowly at turn-on, so BOTTOM stays grounded while GATE charges
 * from the boost capacitor, and rises at once at turn-off. XDELAY also damps
-* the coupling from the EN and BOTTOM edges.
+* the coupling from the EN and BOTTOM edges. XHOLDN keeps its small gate
+* area, because its channel charge pushed HOLD below VSS as EN fell.
 XHOLDP    HOLD     EN       VDD      VDD   sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-XHOLDN    HOLD     EN       VSS      VSS   sg13_lv_nmos w=0.6u l=1u    as=0.20p ad=0.20p ps=1.88u  pd=1.88u
+XHOLDN    HOLD     EN       VSS      VSS   sg13_lv_nmos w=0.3u l=0.5u  as=0.10p ad=0.10p ps=1.28u  pd=1.28u
 XDELAY    HOLD     VSS      cap_cmim w=8u l=8u
 
 * ============================================================================

@@ -119,6 +119,13 @@ XTRKI    trki   trkn          VDD VSS sg13g2_inv_1
 XTRK     TRK    trki          VDD VSS sg13g2_inv_1
 XTRKB    TRK_B  trkn          VDD VSS sg13g2_inv_1
 
+* Loaded with MIM capacitors to slow their edges. The inverters' own
+* gate-drain coupling otherwise kicked TRK and TRK_B up to 65 mV past the
+* rails at the slow corner, and the sampling switches take both lines
+* straight onto their boosted devices.
+XCTRK    TRK    VSS           cap_cmim w=8u l=8u
+XCTRKB   TRK_B  VSS           cap_cmim w=8u l=8u
+
 XISOI    isoi   isobn         VDD VSS sg13g2_inv_1
 XISO     ISO    isobn         VDD VSS sg13g2_inv_2
 XISOBO   ISO_B  isoi          VDD VSS sg13g2_inv_2
