@@ -29,11 +29,15 @@ circuits/cdac.sp: scripts/gen_cdac.py
 # Layout
 # ============================================================================
 
-layout: build/gds/comparator_core.gds
+layout: build/gds/comparator_core.gds build/gds/bootstrap_switch.gds
 
 build/gds/comparator_core.gds: scripts/draw_comparator.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=$@ -r scripts/draw_comparator.py
+
+build/gds/bootstrap_switch.gds: scripts/draw_bootstrap_switch.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd output=$@ -r scripts/draw_bootstrap_switch.py
 
 # The pictures are committed, so they are remade only on request. The
 # datasheet plots need matplotlib, a finished sign-off run at tt, slow and

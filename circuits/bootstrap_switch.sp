@@ -80,13 +80,4 @@ XHOLDP    HOLD     EN       VDD      VDD   sg13_lv_pmos w=3u   l=0.13u as=1.02p 
 XHOLDN    HOLD     EN       VSS      VSS   sg13_lv_nmos w=0.3u l=0.5u  as=0.10p ad=0.10p ps=1.28u  pd=1.28u
 XDELAY    HOLD     VSS      cap_cmim w=8u l=8u
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-
-CWGATE    GATE     VSS      3f
-CWTOP     TOP      VSS      2f
-CWBOTTOM  BOTTOM   VSS      3f
-CWPASS    PASS     VSS      1f
-
 .ends bootstrap_switch
