@@ -40,13 +40,13 @@ CAPACITORS = {
 # ============================================================================
 
 # One row from the left. Groups in one n-well are listed together with the
-# net of their well tie. The NMOS devices on GATE sit in a substrate ring,
-# and the boost capacitor beside the switch device.
+# net of their well tie, and a ring is named by its net. The devices on GATE
+# and TOP sit in guard rings, and the boost capacitor beside the switch device.
 ROW = [
     ("ptap", ["PTAP", "XHOLDN", "XBOTTOM", "XSTART", "XPULLDOWN"]),
-    ("ring", ["XFOLLOW", "XCASCODE", "XINPUT", "XSWITCH"]),
+    ("ring:VSS", ["XFOLLOW", "XCASCODE", "XINPUT", "XSWITCH"]),
     ("caps", ["XBOOST"]),
-    ("well", ["NTAP:TOP", "XPASS", "XCHARGE", "NTAP:TOP"]),
+    ("ring:TOP", ["XPASS", "XCHARGE"]),
     ("well", ["NTAP:VDD", "XPULLUP", "XRELEASE2", "XRELEASE1", "XHOLDP"]),
     ("ptap", ["PTAP"]),
     ("caps", ["XTRACK", "XSTEADY", "XDAMP", "XDELAY"]),
@@ -57,7 +57,7 @@ PORTS = ["IN", "OUT", "EN", "EN_B", "VDD", "VSS"]
 # lower channel from the row down, upper channel from the row up
 LOWER_ORDER = ["VSS", "IN", "OUT", "TOP", "BOTTOM", "GATE", "PASS", "RELEASE",
                "CASCODE", "HOLD", "VDD"]
-UPPER_ORDER = ["GATE", "HOLD", "EN", "PASS", "BOTTOM", "EN_B", "VDD", "VSS"]
+UPPER_ORDER = ["GATE", "HOLD", "EN", "PASS", "BOTTOM", "EN_B", "VDD"]
 
 # ============================================================================
 # Layers and rules, nm
@@ -248,7 +248,7 @@ def main(output):
     for number, (kind, names) in enumerate(ROW):
         if number:
             x += GROUP_GAP
-        if kind == "ring":
+        if kind.startswith("ring"):
             x += RING_WIDTH + DEVICE_GAP
         start = x
         for position, name in enumerate(names):
@@ -266,16 +266,13 @@ def main(output):
             x += unit[1]
         if kind == "well":
             height = max(unit[2] for unit, ux in placed if start <= ux < x)
-            wells.append((start, x, height))
-        if kind == "ring":
-            rings.append((start, x))
+            wells.append((start, x, 0, height))
+        if kind.startswith("ring"):
+            rings.append((start, x, kind.split(":")[1]))
             x += DEVICE_GAP + RING_WIDTH
 
     for (cell, width, tall, pins, kind), ux in placed:
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(ux, 0)))
-    for left, right, height in wells:
-        builder.box(top, "NWell", left - WELL_MARGIN, -WELL_MARGIN,
-                    right + WELL_MARGIN, height + WELL_MARGIN)
 
     terminals = []
     for (cell, width, tall, pins, kind), ux in placed:
@@ -283,34 +280,42 @@ def main(output):
             terminals.append((net, ux + px, py, side))
 
     # ------------------------------------------------------------------------
-    # Substrate ring
+    # Guard rings
     # ------------------------------------------------------------------------
 
-    # Four ptap strips with open corners, so that no two contact rows meet.
-    # The lower side joins the sides' verticals, the upper side goes up into
-    # the upper channel.
-    for start, end in rings:
+    # Four tap strips with open corners, so that no two contact rows meet.
+    # Metal1 closes the corners, and one vertical takes the ring down.
+    for start, end, net in rings:
+        kind = "ptap" if net == "VSS" else "ntap"
         tall = max(unit[2] for unit, ux in placed if start <= ux < end)
         left = start - DEVICE_GAP - RING_WIDTH
         right = end + DEVICE_GAP + RING_WIDTH
         low = RING_BOTTOM - RING_WIDTH
         high = tall + RING_CLEAR + RING_WIDTH
+        lower_end = RING_BOTTOM + RING_CORNER
+        upper_end = high - RING_WIDTH - RING_CORNER
         sides = [(left, low, right, RING_BOTTOM),
                  (left, high - RING_WIDTH, right, high),
-                 (left, RING_BOTTOM + RING_CORNER, left + RING_WIDTH,
-                  high - RING_WIDTH - RING_CORNER),
-                 (right - RING_WIDTH, RING_BOTTOM + RING_CORNER, right,
-                  high - RING_WIDTH - RING_CORNER)]
+                 (left, lower_end, left + RING_WIDTH, upper_end),
+                 (right - RING_WIDTH, lower_end, right, upper_end)]
         for x1, y1, x2, y2 in sides:
-            device = builder.pcell("ptap1", {"w": f"{(x2 - x1) / 1000}u",
-                                             "l": f"{(y2 - y1) / 1000}u"})
+            device = builder.pcell(kind + "1", {"w": f"{(x2 - x1) / 1000}u",
+                                                "l": f"{(y2 - y1) / 1000}u"})
             top.insert(pya.CellInstArray(device.cell_index(), pya.Trans(x1, y1)))
         for x_side in (left + RING_WIDTH // 2, right - RING_WIDTH // 2):
-            y_side = RING_BOTTOM + RING_CORNER + PAD
-            builder.via(top, 1, x_side, y_side)
-            builder.via(top, 1, x_side, low + RING_WIDTH // 2)
-            terminals.append(("VSS", x_side, y_side, "lower"))
-        terminals.append(("VSS", left + RING_WIDTH // 2, high - RING_WIDTH // 2, "upper"))
+            builder.box(top, "Metal1", x_side - CONTACT // 2, low + RING_WIDTH // 2,
+                        x_side + CONTACT // 2, lower_end + RING_WIDTH)
+            builder.box(top, "Metal1", x_side - CONTACT // 2, upper_end - RING_WIDTH,
+                        x_side + CONTACT // 2, high - RING_WIDTH // 2)
+        y_side = lower_end + PAD
+        builder.via(top, 1, left + RING_WIDTH // 2, y_side)
+        terminals.append((net, left + RING_WIDTH // 2, y_side, "lower"))
+        if kind == "ntap":
+            wells.append((left, right, low, high))
+
+    for left, right, bottom, height in wells:
+        builder.box(top, "NWell", left - WELL_MARGIN, bottom - WELL_MARGIN,
+                    right + WELL_MARGIN, height + WELL_MARGIN)
 
     xs = sorted((tx, side) for net, tx, ty, side in terminals)
     for (x1, s1), (x2, s2) in zip(xs, xs[1:]):
@@ -337,7 +342,8 @@ def main(output):
     # Metal4 columns join a net's two channels, between the first devices
     # where no gate vertical stands
     columns = {}
-    shared = [net for net in UPPER_ORDER if (net, "lower") in reach]
+    shared = [net for net in UPPER_ORDER
+              if (net, "lower") in reach and (net, "upper") in reach]
     column_x = placed[0][1] + placed[0][0][1] + DEVICE_GAP // 2 - COLUMN_PITCH
     taken = {tx for net, tx, ty, side in terminals if side == "upper"}
     for net in shared:
