@@ -54,10 +54,14 @@ ROW = [
 
 PORTS = ["IN", "OUT", "EN", "EN_B", "VDD", "VSS"]
 
-# lower channel from the row down, upper channel from the row up
-LOWER_ORDER = ["VSS", "IN", "OUT", "TOP", "BOTTOM", "GATE", "PASS", "RELEASE",
-               "CASCODE", "HOLD", "VDD"]
-UPPER_ORDER = ["GATE", "HOLD", "EN", "PASS", "BOTTOM", "EN_B", "VDD"]
+# Lower channel from the row down, upper channel from the row up. Long
+# tracks of the floating nets coupled up to 15 fF to their neighbours
+# (HOLD lifted CASCODE 0.2 V above VDD), so VSS shields run between them.
+LOWER_ORDER = ["VSS", "BOTTOM", "SHIELD", "GATE", "SHIELD", "TOP", "SHIELD",
+               "PASS", "SHIELD", "CASCODE", "SHIELD", "HOLD", "SHIELD",
+               "RELEASE", "VDD", "IN", "SHIELD", "OUT"]
+UPPER_ORDER = ["GATE", "SHIELD", "HOLD", "SHIELD", "EN", "SHIELD", "PASS",
+               "SHIELD", "BOTTOM", "SHIELD", "EN_B", "VDD"]
 
 # ============================================================================
 # Layers and rules, nm
@@ -90,6 +94,7 @@ RING_WIDTH     = 500
 RING_BOTTOM    = -800     # top edge of the ring's lower side
 RING_CLEAR     = 600      # ring above the tallest gate pad
 RING_CORNER    = 400      # sides stop short of the top and bottom
+SPINE_X        = -1500    # Metal2 that ties the shields to VSS
 TAP_SIZE       = {"ptap": "0.78u", "ntap": "1u"}
 
 
@@ -329,10 +334,19 @@ def main(output):
     mos_top = max(unit[2] for unit, ux in placed if unit[4] in ("nmos", "pmos"))
     lowest = min(ty for net, tx, ty, side in terminals)
     track_y = {}
+    shields = []
     for number, net in enumerate(LOWER_ORDER):
-        track_y[(net, "lower")] = lowest - CHANNEL_MARGIN - number * TRACK_PITCH
+        y = lowest - CHANNEL_MARGIN - number * TRACK_PITCH
+        if net == "SHIELD":
+            shields.append(y)
+        else:
+            track_y[(net, "lower")] = y
     for number, net in enumerate(UPPER_ORDER):
-        track_y[(net, "upper")] = mos_top + CHANNEL_MARGIN + number * TRACK_PITCH
+        y = mos_top + CHANNEL_MARGIN + number * TRACK_PITCH
+        if net == "SHIELD":
+            shields.append(y)
+        else:
+            track_y[(net, "upper")] = y
 
     reach = {}
     for net, tx, ty, side in terminals:
@@ -377,6 +391,16 @@ def main(output):
         y = track_y[(net, side)]
         builder.box(top, "Metal3", left - PAD // 2, y - PAD // 2, right + PAD // 2,
                     y + PAD // 2)
+
+    # shields over the whole channel, tied on a spine to the VSS track
+    channel_right = max(right for left, right in reach.values())
+    ties = shields + [track_y[("VSS", "lower")]]
+    for y in shields:
+        builder.box(top, "Metal3", SPINE_X - PAD // 2, y - PAD // 2,
+                    channel_right + PAD // 2, y + PAD // 2)
+    for y in ties:
+        builder.via(top, 2, SPINE_X, y)
+    builder.box(top, "Metal2", SPINE_X - LINE // 2, min(ties), SPINE_X + LINE // 2, max(ties))
 
     for net, cx in columns.items():
         low = track_y[(net, "lower")]
