@@ -43,13 +43,13 @@ CAPACITORS = {
 # net of their well tie, and a ring is named by its net. The devices on GATE
 # and TOP sit in guard rings, and the boost capacitor beside the switch device.
 ROW = [
+    ("caps", ["XDELAY"]),
     ("ptap", ["PTAP", "XHOLDN", "XBOTTOM", "XSTART", "XPULLDOWN"]),
+    ("well", ["NTAP:VDD", "XHOLDP", "XRELEASE1", "XRELEASE2", "XPULLUP"]),
+    ("caps", ["XSTEADY", "XDAMP", "XTRACK"]),
     ("ring:VSS", ["XFOLLOW", "XCASCODE", "XINPUT", "XSWITCH"]),
     ("caps", ["XBOOST"]),
     ("ring:TOP", ["XPASS", "XCHARGE"]),
-    ("well", ["NTAP:VDD", "XPULLUP", "XRELEASE2", "XRELEASE1", "XHOLDP"]),
-    ("ptap", ["PTAP"]),
-    ("caps", ["XTRACK", "XSTEADY", "XDAMP", "XDELAY"]),
 ]
 
 PORTS = ["IN", "OUT", "EN", "EN_B", "VDD", "VSS"]
@@ -57,9 +57,10 @@ PORTS = ["IN", "OUT", "EN", "EN_B", "VDD", "VSS"]
 # Lower channel from the row down, upper channel from the row up. Long
 # tracks of the floating nets coupled up to 15 fF to their neighbours
 # (HOLD lifted CASCODE 0.2 V above VDD), so VSS shields run between them.
-LOWER_ORDER = ["VSS", "BOTTOM", "SHIELD", "GATE", "SHIELD", "TOP", "SHIELD",
-               "PASS", "SHIELD", "CASCODE", "SHIELD", "HOLD", "SHIELD",
-               "RELEASE", "VDD", "IN", "SHIELD", "OUT"]
+# OUT and IN come first, which keeps the switch's two verticals short.
+LOWER_ORDER = ["OUT", "SHIELD", "IN", "VSS", "BOTTOM", "SHIELD", "GATE",
+               "SHIELD", "TOP", "SHIELD", "PASS", "SHIELD", "CASCODE", "SHIELD",
+               "HOLD", "SHIELD", "RELEASE", "VDD"]
 UPPER_ORDER = ["GATE", "SHIELD", "HOLD", "SHIELD", "EN", "SHIELD", "PASS",
                "SHIELD", "BOTTOM", "SHIELD", "EN_B", "VDD"]
 
@@ -83,8 +84,9 @@ PAD            = 290
 STACK_PAD      = 400
 CONTACT        = 160
 POLY_PAD       = 300
-TRACK_PITCH    = 520
+TRACK_PITCH    = 1040     # wide gaps, as every track lies beside a shield
 COLUMN_PITCH   = 600
+TRACK_MIN      = 500      # a lone via pad is below the Metal3 area rule
 CHANNEL_MARGIN = 1000
 WELL_MARGIN    = 600
 GATE_PAD       = 360
@@ -353,19 +355,22 @@ def main(output):
         left, right = reach.get((net, side), (tx, tx))
         reach[(net, side)] = (min(left, tx), max(right, tx))
 
-    # Metal4 columns join a net's two channels, between the first devices
-    # where no gate vertical stands
+    # Metal4 columns join a net's two channels, each near the middle of its
+    # net's terminals and clear of the capacitors' via stacks
     columns = {}
     shared = [net for net in UPPER_ORDER
               if (net, "lower") in reach and (net, "upper") in reach]
-    column_x = placed[0][1] + placed[0][0][1] + DEVICE_GAP // 2 - COLUMN_PITCH
-    taken = {tx for net, tx, ty, side in terminals if side == "upper"}
+    blocked = [tx for (cell, width, tall, pins, kind), ux in placed if kind == "cmim"
+               for net, px, py, side in pins for tx in [ux + px]]
     for net in shared:
-        column_x += COLUMN_PITCH
-        while any(abs(column_x - tx) < COLUMN_PITCH for tx in taken):
-            column_x += COLUMN_PITCH // 2
+        points = sorted(tx for name, tx, ty, side in terminals if name == net)
+        target = points[len(points) // 2]
+        for step in range(400):
+            column_x = target + (step // 2) * 100 * (1 if step % 2 else -1)
+            if all(abs(column_x - other) >= COLUMN_PITCH for other in columns.values()) \
+                    and all(abs(column_x - tx) >= 2 * COLUMN_PITCH for tx in blocked):
+                break
         columns[net] = column_x
-        taken.add(column_x)
         for side in ("lower", "upper"):
             left, right = reach[(net, side)]
             reach[(net, side)] = (min(left, column_x), max(right, column_x))
@@ -389,6 +394,7 @@ def main(output):
 
     for (net, side), (left, right) in reach.items():
         y = track_y[(net, side)]
+        right = max(right, left + TRACK_MIN)
         builder.box(top, "Metal3", left - PAD // 2, y - PAD // 2, right + PAD // 2,
                     y + PAD // 2)
 
