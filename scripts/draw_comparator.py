@@ -38,8 +38,12 @@ DEVICES = {
     "DUMB":   ("nmos", "6u",   "1u",    1, "VSS",  "VSS",     "VSS"),
     "XMT":    ("nmos", "12u",  "2u",    6, "TAIL", "VBN",     "TAILS"),
     "XMTS":   ("nmos", "4u",   "0.13u", 1, "TAILS", "PD_B",   "VSS"),
-    "XCLA":   ("nmos", "12u",  "0.5u",  1, "OP1",  "OP1",     "ON1"),
-    "XCLB":   ("nmos", "12u",  "0.5u",  1, "ON1",  "ON1",     "OP1"),
+    "XCLAA":  ("nmos", "6u",   "0.5u",  1, "OP1",  "OP1",     "ON1"),
+    "XCLAB":  ("nmos", "6u",   "0.5u",  1, "OP1",  "OP1",     "ON1"),
+    "XCLBA":  ("nmos", "6u",   "0.5u",  1, "ON1",  "ON1",     "OP1"),
+    "XCLBB":  ("nmos", "6u",   "0.5u",  1, "ON1",  "ON1",     "OP1"),
+    "DUMCA":  ("nmos", "6u",   "0.5u",  1, "VSS",  "VSS",     "VSS"),
+    "DUMCB":  ("nmos", "6u",   "0.5u",  1, "VSS",  "VSS",     "VSS"),
     "XEQN":   ("nmos", "2u",   "0.5u",  1, "OP1",  "EQ",      "ON1"),
     "XEQP":   ("pmos", "4u",   "0.5u",  1, "OP1",  "EQ_B",    "ON1"),
     "XM5":    ("nmos", "2u",   "0.5u",  1, "YN",   "XP",      "SA"),
@@ -139,13 +143,15 @@ PASSIVES = {
 # the axis. Flipped rows have their gates below and their sources and
 # drains above. GAP is empty space, PTAP a substrate tie.
 ROWS = [
-    {"left":  ["XISOP", "XSHPP", "GAP", "PTAP", "XSHPN", "XISON"],
-     "right": ["XISNP", "XSHNP", "GAP", "PTAP", "XSHNN", "XISNN"], "flip": True},
+    {"left":  ["XISOP", "GAP", "GAP", "XSHPP", "GAP", "PTAP", "XSHPN", "XISON"],
+     "right": ["XISNP", "GAP", "GAP", "XSHNP", "GAP", "PTAP", "XSHNN", "XISNN"], "flip": True},
     {"left":  ["DUMA", "XM1A", "XM2A"],
      "right": ["DUMB", "XM1B", "XM2B"], "flip": True, "ring": True, "gap": 1500},
-    {"left":  ["XRL1", "PTAP", "XCLA"],
+    {"left":  ["XRL1", "PTAP"],
      "centre": (["XEQN", "PTAP", "XMTS"], "XMT", ["PTAP", "GAP", "XEQP", "GAP"]),
-     "right": ["XRL2", "PTAP", "XCLB"]},
+     "right": ["XRL2", "PTAP"]},
+    {"left":  ["PTAP", "DUMCA", "XCLAA", "XCLBA"],
+     "right": ["PTAP", "DUMCB", "XCLAB", "XCLBB"], "gap": 800},
     {"left":  ["XCOFP"], "right": ["XCOFN"], "gap": 2400},
     {"left":  ["PTAP", "XMLNSA", "XMSAA", "XFP3", "XFP2", "XFP1", "XM5", "XRSNA"],
      "right": ["PTAP", "XMLNSB", "XMSAB", "XFN3", "XFN2", "XFN1", "XM6", "XRSNB"]},
@@ -178,7 +184,8 @@ TRACKS = [
     ["ISO_B", "SHORT_B", "VSS", "SHORT", "ISO"],
     ["VDD", "VSS", "INP|INN", "VSS", "VCM", "GP", "GN", "GN", "GP", "VSS"],
     ["VSS", "TAIL", "ON1", "OP1", "VSS", "TAILS", "VDD"],
-    ["VBN", "PD_B", "EQ", "EQ_B", "OP1", "ON1", "VDD", "XN", "XP"],
+    ["VBN", "PD_B", "EQ", "EQ_B", "VDD", "VSS", "OP1", "ON1"],
+    ["VSS", "ON1", "OP1", "XN", "XP"],
     ["VSS", "VCM", "SLN", "SA", "TP|TN", "XP|XN", "YN", "YP"],
     ["PD_B", "LATCH", "AZ_B", "AZ", "GRST", "XP", "XN", "VSS", "YP", "YN", "SLN"],
     ["VSS", "YN", "YP", "VDD", "SLP"],
@@ -481,8 +488,6 @@ class Builder:
         # one well about every run of PMOS, an n-tap strip below it
         runs = []
         for (unit, width, tall, pins, kind), x, _ in items:
-            if kind == "gap":
-                continue
             if kind == "pmos" and runs and runs[-1][2] == "pmos":
                 runs[-1][1] = x + width
             else:
