@@ -182,19 +182,20 @@ ROWS = [
 # VSS tracks keep INP and INN apart from everything else.
 TRACKS = [
     ["ISO_B", "SHORT_B", "VSS", "SHORT", "ISO"],
-    ["VDD", "VSS", "INP|INN", "VSS", "VCM", "GP", "GN", "GN", "GP", "VSS"],
-    ["VSS", "TAIL", "ON1", "OP1", "VSS", "TAILS", "VDD"],
-    ["VBN", "PD_B", "EQ", "EQ_B", "VDD", "VSS", "OP1", "ON1"],
-    ["VSS", "ON1", "OP1", "XN", "XP"],
-    ["VSS", "VCM", "SLN", "SA", "TP|TN", "XP|XN", "YN", "YP"],
-    ["PD_B", "LATCH", "AZ_B", "AZ", "GRST", "XP", "XN", "VSS", "YP", "YN", "SLN"],
+    ["VDD", "VSS", "INP|INN", "VSS", "VCM", "VSS", "GP", "GN", "VSS", "GN", "GP", "VSS"],
+    ["VSS", "TAIL", "VSS", "ON1", "OP1", "VSS", "TAILS", "VDD"],
+    ["VSS", "VBN", "VSS", "PD_B", "EQ", "EQ_B", "VDD", "VSS", "OP1", "ON1", "VSS"],
+    ["VSS", "ON1", "OP1", "VSS", "XP|XN"],
+    ["VSS", "VCM", "SLN", "SA", "TP|TN", "XP|XN", "VSS", "YN", "YP", "VSS"],
+    ["PD_B", "LATCH", "AZ_B", "AZ", "GRST", "XP|XN", "VSS", "YP", "YN", "VSS", "SLN"],
     ["VSS", "YN", "YP", "VDD", "SLP"],
-    ["GRST_B", "VBP", "LATCH_B", "YP", "YN", "VDD",
-     "HPB|HNB", "HP|HN", "LPH|LNH", "LP|LN", "SETB|RSTB", "Q", "QB", "PD_B", "DEC"],
-    ["YP", "YN", "LATCH", "LATCH_B", "HP|HN", "VDD", "PD", "HPB|HNB", "LP", "LN",
-     "QB", "Q", "SETB", "RSTB", "VSS", "HPF|HNF", "S1|R1", "S2|R2", "Q1|QB1", "DEC", "PD_B"],
-    ["YP", "YN", "LATCH", "LATCH_B", "HPB|HNB", "HP|HN", "LN", "LP", "RSTB", "SETB",
-     "Q", "QB", "PD"],
+    ["GRST_B", "VDD", "VBP", "VDD", "LATCH_B", "VSS", "YP", "YN", "VDD",
+     "HPB|HNB", "HP|HN", "LPH|LNH", "LP|LN", "SETB|RSTB", "Q|QB", "PD_B", "DEC"],
+    ["VDD", "YP|YN", "VDD", "LATCH", "LATCH_B", "HP|HN", "PD", "HPB|HNB", "VSS", "LP", "LN",
+     "VSS", "QB", "Q", "VSS", "SETB", "RSTB", "VSS", "HPF|HNF", "S1|R1", "S2|R2", "Q1|QB1",
+     "DEC", "PD_B"],
+    ["VSS", "YP|YN", "VSS", "LATCH", "LATCH_B", "HPB|HNB", "HP|HN", "VSS", "LN", "LP",
+     "VSS", "RSTB", "SETB", "VSS", "Q", "QB", "VSS", "PD"],
 ]
 
 # Metal4 columns, um; each joins every track of its net. A pair's columns
