@@ -141,7 +141,8 @@ PASSIVES = {
 # and the right half is drawn as the mirror image of the left. A row may
 # hold a centre group (before, middle, after) whose middle device sits on
 # the axis. Flipped rows have their gates below and their sources and
-# drains above. GAP is empty space, PTAP a substrate tie.
+# drains above, and a ring row has a ptap ring about it. GAP is empty space
+# that also ends a well, PTAP a substrate tie.
 ROWS = [
     {"left":  ["XISOP", "GAP", "GAP", "XSHPP", "GAP", "PTAP", "XSHPN", "XISON"],
      "right": ["XISNP", "GAP", "GAP", "XSHNP", "GAP", "PTAP", "XSHNN", "XISNN"], "flip": True},
@@ -175,11 +176,12 @@ ROWS = [
 # Tracks
 # ============================================================================
 
-# Metal3 tracks of each channel from the bottom up; channel k lies below
-# row k. A name alone is one track mirrored about the axis, "P|N" puts P on
-# the left half and N on the right half of one track. The two nets of a
-# pair take turns on the lower track from one channel to the next, and
-# VSS tracks keep INP and INN apart from everything else.
+# Metal3 tracks of each channel from the bottom up. Channel k lies below
+# row k. A name alone is one track mirrored about the axis, and "P|N" puts P
+# on the left half and N on the right half of one track. A pair that needs
+# two full tracks sits between supply tracks, so that both nets see the same
+# neighbours, and its nets take turns on the lower track. VSS tracks keep
+# INP and INN apart from everything else.
 TRACKS = [
     ["ISO_B", "SHORT_B", "VSS", "SHORT", "ISO"],
     ["VDD", "VSS", "INP|INN", "VSS", "VCM", "VSS", "GP", "GN", "VSS", "GN", "GP", "VSS"],
@@ -250,7 +252,7 @@ GATE_BAR_GAP = 250       # gate bar above the active area
 TRACK_PITCH = 520
 TRACK_GAP = 300          # between the ends of two tracks on one row
 TRACK_MIN = 1000
-VERTICAL_GAP = 220       # between Metal2 verticals of two nets
+VERTICAL_GAP = 220       # between the pads of two Metal2 verticals
 CHANNEL_MARGIN = 900     # between a row and its nearest track
 WELL_MARGIN = 600
 RING = 780               # ptap ring and n-tap strip width
@@ -358,7 +360,7 @@ class Builder:
         return cell, RING, RING, [("VSS", RING // 2, RING // 2, "sd")], "ptap"
 
     def gap(self, name):
-        return self.layout.create_cell("gap_unit"), EMPTY, 0, [], "gap"
+        return None, EMPTY, 0, [], "gap"
 
     def resistor(self, name):
         _, width, length, upper, lower = PASSIVES[name]
