@@ -189,7 +189,7 @@ TRACKS = [
     ["VSS", "VBN", "VSS", "PD_B", "EQ", "EQ_B", "VDD", "VSS", "OP1", "ON1", "VSS"],
     ["VSS", "ON1", "OP1", "VSS", "XP|XN"],
     ["VSS", "VCM", "SLN", "SA", "TP|TN", "XP|XN", "VSS", "YN", "YP", "VSS"],
-    ["PD_B", "LATCH", "AZ_B", "AZ", "GRST", "XP|XN", "VSS", "YP", "YN", "VSS", "SLN"],
+    ["PD_B", "LATCH", "AZ_B", "AZ", "GRST", "VSS", "XP|XN", "VSS", "YP", "YN", "VSS", "SLN"],
     ["VSS", "YN", "YP", "VDD", "SLP"],
     ["GRST_B", "VDD", "VBP", "VDD", "LATCH_B", "VSS", "YP", "YN", "VDD",
      "HPB|HNB", "HP|HN", "LPH|LNH", "LP|LN", "SETB|RSTB", "Q|QB", "PD_B", "DEC"],
