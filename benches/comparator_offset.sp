@@ -132,8 +132,9 @@ set tstopd = 1005n
 * Largest time step. A step of about 1 ns that starts just before a logic
 * edge inside phase_gen or the comparator can throw Newton's iterate to
 * thousands of volts, where the kit's PSP model returns NaN, and ngspice
-* never recovers from a NaN iterate (failure note 26).
-set tmax   = 0.25n
+* never recovers from a NaN iterate (failure note 26). At 0.25 ns one of
+* the 20 tt samples on the redrawn core still stopped (failure note 32).
+set tmax   = 0.2n
 
 * test value of the slope frame at the bottom plates, then the half-width
 * of the confirming bracket between the plates and its widening limit

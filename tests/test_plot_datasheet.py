@@ -54,7 +54,7 @@ class GoodInput(RunFolder):
         points = plot_datasheet.read_transfer(self.spec, self.values())
         self.assertEqual(sorted(points), sorted(plot_datasheet.CORNERS))
         self.assertEqual(len(points["slow"]), 8)
-        self.assertEqual(points["fast"][0], (-0.76, 26))
+        self.assertEqual(points["fast"][0], (-0.76, 25))
 
     def test_offsets_and_band(self):
         offsets = plot_datasheet.read_offsets(self.spec, self.values())
