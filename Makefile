@@ -52,9 +52,11 @@ PLOT_RUN    ?= build/signoff/adc/spec
 MODEL_CODES ?= build/model/sine_codes.txt
 PLOTS       ?=
 
-plots: build/gds/comparator_core.gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd input=$< \
-	  -rd output=doc/comparator_core_layout.png -r scripts/plot_layout.py
+plots: layout
+	for cell in comparator_core cdac bootstrap_switch; do \
+	  KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd input=build/gds/$$cell.gds \
+	    -rd output=doc/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
 	$(PYTHON) scripts/plot_datasheet.py --run $(PLOT_RUN) --model-codes $(MODEL_CODES) \
 	  --out doc $(PLOTS)
 

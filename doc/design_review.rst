@@ -144,6 +144,28 @@ The table below lists every finding of the three readings.
      - Tester mode is specified for an input within 0.8 V of the tested DAC level.
      - The tester bench's frame at that edge, which prints the largest terminal voltage of the sampling switches
        (1.151 V at slow, where VDD is 1.08 V, from the same phase-edge overshoots as bootstrap_stress).
+   * - R15
+     - The latch pairs sat 46.9 um (NMOS) and 10.2 um (PMOS) apart as single devices without dummies, and the input
+       pair's halves 50.5 um apart with the tail, a tap and the equalizer between them.
+     - high
+     - Input pair as DUMA XM1A XM2A XM2B XM1B DUMB in a ptap ring, latch pairs and the preamplifier clamp split the
+       same way beside the axis with dummies, Cof side by side, n-tap strips beside every PMOS row, the input PMOS
+       switches in wells of their own.
+     - comparator_offset at every corner on the redrawn core; the README's table of extracted capacitance of each
+       differential net and phase line.
+   * - R16
+     - INP ran beside LP for 11.3 um and beside HPF for 27 um, so each latch edge kicked the plates' differential
+       by 0.61 to 0.66 mV.
+     - medium
+     - INP and INN share a split track with a VSS track on each side, in a channel that carries no latch node.
+     - The extracted coupling table (INP to INN 0.00 fF, no latch node among the couplings of INP and INN).
+   * - R17
+     - A channel router in the layout script put the two nets of a pair on different rows, for 1.3 % imbalances of
+       OP1 and ON1 and of YP and YN, and the ports were small squares inside the cell.
+     - medium
+     - Every track written out in one list a channel and mirrored about the axis, pairs taking turns on the lower
+       track, ports labelled where their tracks end at the cell's edge.
+     - The extracted coupling table; comparator_resolve, which failed on the first redrawn cut (failure note 32).
    * - R18
      - The converter's offset was taken against code 512 while the codes round down, so an ideal converter printed
        -0.40 to -0.50 LSB, and the documents gave that as the macro's offset.
@@ -168,6 +190,13 @@ The table below lists every finding of the three readings.
      - One deck runner in benches/deck.py that voids a run on a failed measure, an error or a stopped step and
        refuses non-finite figures, finite ranges in the model, exactly eight points.
      - tests/test_deck.py, tests/test_model.py, tests/test_model_agreement.py.
+   * - R24
+     - bootstrap_stress was -38.2 mV at slow with the bench's own EN driver, but -68.1 mV with phase_gen driving the
+       switch as in the macro.
+     - medium
+     - The bench drives the switch pair from phase_gen. TRK and TRK_B are slowed by MIM loads, and XBOTTOM,
+       XSTART, XHOLDN and XSTEADY were resized. The row is still missed by 8 to 50 mV and stands pending.
+     - bootstrap_switch at every corner on the drawn switch (failure note 33).
    * - R27
      - The 65 fF top-plate estimate lived in the array's schematic and would leave with it, while the route between
        cells belongs to no drawn cell, and every 13 fF moves alpha by 0.2 %.

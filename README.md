@@ -238,8 +238,8 @@ The table below lists the make targets.
 
 | Target | Does |
 |---|---|
-| `make` | generates the DAC netlist, compiles the logic for co-simulation and the model's testbenches, draws the comparator core into build/gds, and runs the logic through the OpenROAD flow into build/flow/sar_logic with its power report (about 70 s) |
-| `make plots` | redraws doc/comparator_core_layout.png from the GDS, and the datasheet's plots from a sign-off run folder (PLOT_RUN) and the model's sine record (MODEL_CODES); needs matplotlib |
+| `make` | generates the DAC netlist, compiles the logic for co-simulation and the model's testbenches, draws the comparator core, the DAC array and the sampling switch into build/gds, and runs the logic through the OpenROAD flow into build/flow/sar_logic with its power report (about 70 s) |
+| `make plots` | redraws the three layout pictures in doc/ from the GDS, and the datasheet's plots from a sign-off run folder (PLOT_RUN) and the model's sine record (MODEL_CODES); needs matplotlib |
 | `make convert` | converts the eight DC inputs at typical and prints their codes |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of mk/crossings.toml |
 | `make test` | runs the unit tests and `signoff run` on every configuration in signoff/ |

@@ -436,3 +436,57 @@ the switches, the arrays and the estimated wires between them (20 fF on each top
 sampling-network level of circuits/sar_adc.sp, which the model's DAC bench instantiates as well. The model bench at
 tt on the schematic array, which still carried its own 65 fF, then gave alpha 0.98376 (`signoff sim signoff/adc.toml
 model --corner tt`, commit e47e980).
+
+## 32 Redrawn comparator core: tracks, decisions and a stopped offset sample
+
+The core was redrawn for matching: the input pair as DUMA XM1A XM2A XM2B XM1B DUMB in a ptap ring, the latch pairs and
+the preamplifier clamp split the same way beside the axis, Cof side by side, and every track written out and mirrored.
+Its first cut that passed DRC and LVS failed comparator_resolve at tt, where +0.4 mV after a negative full-scale
+residue decided low. YN ran beside LATCH and took 5.3 fF more from it than YP did. Every full-width pair track now sits
+between supply tracks, and pairs that stay on one half share a split track; resolve then decided correctly (3.60 ns at
+tt). A VSS track between GRST and XP and XN cut that coupling from 2.07 fF to 0.16 fF. On the way, SLN split in two
+for LVS until a column joined its tracks in two channels, and vias of one net that nearly overlapped failed Via2 and
+Metal2 spacing until the script's own spacing check covered verticals of one net.
+
+The offset bench on the redrawn core then ran 19 of its 20 tt samples (-0.180 to +0.215 mV), and sample 16 stopped at
+88.77 ns, at the first clock edge after sampling, with the time step capped at 0.25 ns (`signoff sim signoff/adc.toml
+comparator_offset --corner tt`, commit 47cd3d7 of the layout branch). It is the stop of note 26. Run alone with a cap
+of 0.2 ns it ran through (-0.095 mV), so the offset frames now cap their step at 0.2 ns.
+
+## 33 Stress on the sampling switch with phase_gen driving it
+
+The stress bench now drives its switch pair from phase_gen through a twelve-clock frame, as in the macro. Three more
+attempts followed note 19, each run with `signoff sim signoff/adc.toml bootstrap_switch` at the corners named. The
+first put 8 um by 8 um MIM loads on TRK and TRK_B in phase_gen, whose kit inverters overshot the rails by up to 65 mV at
+slow through their own gate-drain capacitance, and resized XBOTTOM, XSTART, XHOLDN and XSTEADY. The margin rose from
+-68.1 mV at slow to -10.7, -9.3 and -11.3 mV at tt, slow and fast on the schematic, with Ron 245 ohm at slow and
+phase_gen_order 1.58 ns at fast. BOTTOM still dipped below VSS while GATE charged at turn-on, PASS rose above VDD
+through the gate-drain capacitance of XRELEASE1 and XSTART, and HOLD fell below VSS at turn-off. The second added a
+series rhigh to TRK and TRK_B and enlarged XDAMP, XSTEADY, XPASS and XDELAY, which gave -4.9, -5.3 and -3.9 mV, but
+BOTTOM then settled so slowly through XINPUT that Ron read 944 ohm at slow, so it was not kept. The third took XDAMP
+and XSTART back, and the turn-off bump on GATE was no longer absorbed (-18.9 mV at slow). The first attempt is kept.
+On the drawn switch, extracted, the margin is -8.1 mV at tt (`signoff sim signoff/adc.toml bootstrap_switch --corner
+tt`, commit 68fadb2) and -50.3 mV at slow and -8.3 mV at fast (a copy of the layout branch with the layout key),
+because over 20 fF of track wiring on BOTTOM and PASS lets GATE lead BOTTOM at turn-off at slow. The row stays
+pending. What remains is kicks of 3 to 10 mV on BOTTOM, HOLD and PASS, and a switch floorplan in two dimensions that
+keeps BOTTOM, PASS and GATE short.
+
+## 34 Sampling switch layout
+
+The first drawn switch, one row of the kit's PCells with its tracks above and below, gave a stress margin of -218 mV at
+tt and Ron 714 ohm at slow as extracted, because the HOLD track coupled 14.6 fF into CASCODE and lifted it 0.2 V above
+VDD. VSS shields between the channel tracks fixed the coupling, but the first shielded version loaded BOTTOM with 69 fF
+to VSS, and a wider track pitch with each net's column at its middle brought that down. A cap strap that stepped past
+its plate's TopMetal1 failed TM1.a and TM1.b, and a track of one lone via pad failed M3.d. The cell now passes DRC and
+LVS (19 devices, 6 ports), with Ron of the drawn switch alone 184.5, 271.6 and 166.0 ohm at tt, slow and fast
+(`signoff run signoff/bootstrap_switch.toml`).
+
+## 35 Drawn DAC array: top-plate wiring and the weight row
+
+The first array had a full TopMetal1 mesh over the units. Its largest bit-weight error was 0.173, 0.159 and 0.190 LSB
+at tt, slow and fast, with alpha 0.9837 and 116 fF from the top plate to ground. A second cut joined TopMetal1 rows with
+one TopMetal2 spine on the axis, and failed the row (0.278, 0.255, 0.305 LSB): the rows stopped short of the outer
+plates, and the spine coupled to the bit lines of the centre columns. The rows now run 1.9 um past the outer units and
+two spines run over the outer columns, which gives 0.093, 0.085 and 0.102 LSB, all on B9, with alpha 0.98578, 0.98693
+and 0.98440 of the array alone (`signoff run signoff/cdac.toml`, commit 8c50fc9 of the array branch). The bench first
+called ngspice's sum(), which does not exist, and now takes mean() times length().
