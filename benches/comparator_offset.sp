@@ -132,9 +132,10 @@ set tstopd = 1005n
 * Largest time step. A step of about 1 ns that starts just before a logic
 * edge inside phase_gen or the comparator can throw Newton's iterate to
 * thousands of volts, where the kit's PSP model returns NaN, and ngspice
-* never recovers from a NaN iterate (failure note 26). At 0.25 ns one of
-* the 20 tt samples on the redrawn core still stopped (failure note 32).
-set tmax   = 0.2n
+* never recovers from a NaN iterate (failure note 26). On the redrawn core
+* one tt sample still stopped at 0.25 ns and another at 0.2 ns (failure
+* note 32).
+set tmax   = 0.15n
 
 * test value of the slope frame at the bottom plates, then the half-width
 * of the confirming bracket between the plates and its widening limit

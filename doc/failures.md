@@ -490,3 +490,11 @@ plates, and the spine coupled to the bit lines of the centre columns. The rows n
 two spines run over the outer columns, which gives 0.093, 0.085 and 0.102 LSB, all on B9, with alpha 0.98578, 0.98693
 and 0.98440 of the array alone (`signoff run signoff/cdac.toml`, commit 8c50fc9 of the array branch). The bench first
 called ngspice's sum(), which does not exist, and now takes mean() times length().
+
+With the cap at 0.2 ns, the clean-clone CI of commit 230b175 stopped in tt sample 9 at 755.5 ns, half-way up the
+tenth clock edge, while the other 19 tt samples ran through (-0.29 to +0.18 mV). ngspice named the node ibias, the
+first node of the deck, as it does when every node of the failed iterate is NaN. The same sample, run alone, ran
+through with the cap at 0.25 ns (-0.084 mV) and at 0.15 ns (-0.084 mV), and stopped at the same instant with 0.2 ns and
+100 Newton iterations a step. The stops thus fall on samples where a step happens to straddle an edge, at any cap.
+The frames now step at most 0.15 ns, the one cap with no stop seen so far, at about 15 % more CPU time than 0.25 ns,
+and comparator_offset stands in signoff/pending until all 60 samples run through.
