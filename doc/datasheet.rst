@@ -44,16 +44,58 @@ autozero switches are inside comparator_core, and the bias and phase_gen also ta
                                      │                              SAMPLE, CONV  └──────┬──────┘
     REFP, REFN ──► dac_driver P, N ──┘◄──────────────── DAC code ────────────────────────┘
 
-Only the comparator core is drawn. Its layout is shown below, drawn by scripts/draw_comparator.py and pictured by
-scripts/plot_layout.py (``make plots``). It measures 77.7 um x 99.7 um (7742 um2) in run B, whose checks are listed in
-section 5.3.
+Three blocks are drawn, each by a script of its own: the comparator core (scripts/draw_comparator.py), the DAC array
+(scripts/draw_cdac.py) and the sampling switch (scripts/draw_bootstrap_switch.py). Each is checked alone with DRC, LVS
+and capacitance extraction, and its checks are listed in sections 5.3 and 5.4. The pictures below were made by
+scripts/plot_layout.py (``make plots``). The sizes of the drawn blocks are given in the table below (run J).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - comparator_core
+     - 85.4
+     - 156.0
+     - 13322
+   * - cdac
+     - 148.4
+     - 160.1
+     - 23751
+   * - bootstrap_switch
+     - 106.2
+     - 39.5
+     - 4198
+
+The comparator core is drawn for matching. Its input pair is placed as DUMA XM1A XM2A XM2B XM1B DUMB in a ptap ring,
+the latch pairs and the preamplifier clamp are split the same way beside the axis, and the two Cof capacitors sit side
+by side. Every track is mirrored about the axis, and INP and INN run on a split track between two VSS tracks.
 
 .. image:: comparator_core_layout.png
    :alt: Comparator core layout
    :width: 300px
 
-The other analog blocks and the top level exist as schematics only, and the logic is routed as a block of its own
-(section 5.5). A layout of the whole macro and its abstract do not exist yet.
+The DAC array is a common-centroid matrix of 32 x 32 cap_cmim units of 2 um x 2 um inside a ring of 132 dummy units
+whose plates are tied to VSS. The top plate is formed by TopMetal1 rows joined by two TopMetal2 spines, and the bit
+lines run in Metal4 under the columns. The macro uses one array on each side of the differential input.
+
+.. image:: cdac_layout.png
+   :alt: DAC array layout
+   :width: 300px
+
+The sampling switch places its devices in one row, with the boost capacitor beside the switch device. The NMOS devices
+on GATE sit in a ptap ring, XPASS and XCHARGE in an ntap ring tied to TOP, and VSS shields run between the tracks.
+
+.. image:: bootstrap_switch_layout.png
+   :alt: Sampling switch layout
+   :width: 300px
+
+The other analog blocks (phase_gen, dac_driver and bias) exist as schematics only, and the logic is routed as a
+block of its own (section 5.5). A layout of the whole macro and its abstract do not exist yet, so the wires between
+the cells are estimated in the netlist (section 5.1).
 
 3 Pins
 ======
@@ -271,8 +313,13 @@ kit's resistor, MIM capacitor and HBT corners together.
 The benches drive the inputs through 200 ohm, REFP and REFN through 50 ohm, VCM through 1 kohm, and IBIAS from a PMOS
 source with 1 pF of pad capacitance. The clock has edges of 1 ns, and every output is loaded with 10 fF. The supplies
 are ideal sources. Typ is the figure at tt, and min and max are the smallest and largest of the three corners. The
-column From names what was simulated, where extracted core means the comparator core as extracted from its layout
-(capacitance only) with every other block as a schematic, and schematic means schematics alone.
+column From names what was simulated. Extracted means that the comparator core, the DAC array and the sampling switch
+were simulated as extracted from their layouts (capacitance only), wherever the bench contains them. phase_gen,
+dac_driver and bias are then schematics that carry their own estimated wire loads, and the wires between the cells
+are estimated in the sampling-network level of the netlist (subckt sar_sampling), at 20 fF on each top plate and
+10 fF on each bit line. Schematic means schematics alone, and extracted layout means one drawn block alone in its own
+configuration. Extracted core, which applies only to figures taken before the array and the switch were drawn, means
+the comparator core as extracted with every other block as a schematic.
 
 The figures come from the runs listed in the table below, named in the tables by their letter.
 
@@ -312,6 +359,10 @@ The figures come from the runs listed in the table below, named in the tables by
    * - I
      - ``.ci/run`` in a clean clone, which runs ``signoff run signoff/adc.toml``
      - 3df86fb
+   * - J
+     - ``.ci/run`` in a clean clone, which runs ``signoff run`` on signoff/adc.toml, signoff/comparator.toml,
+       signoff/cdac.toml and signoff/bootstrap_switch.toml
+     - CICOMMIT
 
 5.2 Converter
 -------------
@@ -610,6 +661,14 @@ specification's.
      - 1000
      - schematic
      - A
+   * - sampling switch on-resistance, drawn switch alone
+     - @RD1
+     - @RD2
+     - @RD3
+     - ohm
+     - 1000
+     - extracted layout
+     - J
    * - sampling switch, margin of the largest terminal voltage below VDD
      - -38.2
      - -24.8
@@ -626,6 +685,14 @@ specification's.
      - 2
      - schematic
      - A
+   * - largest bit-weight error of the drawn array
+     - @CW1
+     - @CW2
+     - @CW3
+     - LSB
+     - 0.25
+     - extracted layout
+     - J
    * - bias wake-up, last time outside 1 %
      - 105
      - 153
@@ -690,6 +757,27 @@ specification's.
      - 0
      - schematic
      - A
+
+The drawn array and the drawn switch passed the checks given in the table below (run J). Their rows on the block
+alone are given in the table above. The bit-weight error is counted in LSB of the differential DAC, and the array's
+bench holds its plates with ideal sources, so the supply of the corner acts on nothing there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - cdac
+     - bootstrap_switch
+   * - DRC, kit deck with its maximal rule set
+     - @DRC1
+     - @DRC2
+   * - LVS
+     - @LVS1
+     - @LVS2
+   * - extracted wiring capacitance
+     - @PEX1
+     - @PEX2
 
 The sampling switch misses its stress row at every corner, by 24.8 mV at tt, 38.2 mV at slow and 28.5 mV at fast. Its
 boosted devices stay below VDD, but edge overshoots of 15 mV to 38 mV past the rails remain on its internal nodes, and
@@ -813,10 +901,11 @@ unmet, and is 71.3 mV at slow.
 5.7 Model
 ---------
 
-The real-number model runs the logic's RTL with parameters simulated at each corner and mismatch sample, the DAC's
-weights and alpha from the cdac with its routing estimates, the comparator's threshold from a search that stops at
-0.1 mV, and its noise from .noise. Its figures on a -0.5 dBFS coherent sine of 4096 samples, five samples a corner,
-are given in the table below.
+The real-number model runs the logic's RTL with parameters simulated at each corner and mismatch sample. The DAC's
+weights and alpha come from an .ac run of the whole sampling network at the run's corner, which holds the extracted
+arrays and switches, the comparator's isolation terminal and the estimated wires between them. The comparator's
+threshold comes from a search that stops at 0.1 mV, and its noise from .noise. The model's figures on a -0.5 dBFS
+coherent sine of 4096 samples, five samples a corner, are given in the table below.
 
 .. list-table::
    :header-rows: 1

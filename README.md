@@ -27,37 +27,58 @@ and the integration notes.
 
 ## 2 Results
 
-The comparator core is drawn by scripts/draw_comparator.py (figure below) and signed off in its own configuration,
-signoff/comparator.toml, with DRC in the kit's KLayout deck, LVS by Magic and netgen, and capacitance extraction.
-Every comparator row and the converter are simulated on that extracted core, and the other blocks as schematics
-without wire loads. The figures below come from `signoff sim` runs of the benches of each row on commit 6c2367b
-(2026-12-25) or on its working tree, whose later changes touched only comments, documents and signoff/pending, and
-each is the worst of the corners at which its row is judged (tt, slow and fast unless noted). The slow offset
-samples and the converter at tt ran in a copy of that commit whose offset and converter decks differed only in a
-comment. `signoff run` uses the same decks, netlists and mismatch seeds, and a clean-clone `.ci/run` of commit b98ad17
-printed the same figures to the last digit, with no stopped run (SIGNOFF OPEN on signoff/adc.toml, SIGNOFF PASS on
-signoff/comparator.toml).
+Three blocks are drawn: the comparator core (scripts/draw_comparator.py), the DAC array (scripts/draw_cdac.py) and
+the bootstrapped sampling switch (scripts/draw_bootstrap_switch.py). Each is signed off in its own configuration of
+kind analog (signoff/comparator.toml, signoff/cdac.toml, signoff/bootstrap_switch.toml), with DRC in the kit's
+KLayout deck on one thread, LVS by Magic and netgen, capacitance extraction and one row on the block alone. Every row
+of signoff/adc.toml simulates these three blocks as extracted (capacitance only). phase_gen, dac_driver and bias are
+simulated as schematics that carry their own estimated wire loads, and the wires between cells (20 fF on each top
+plate, 10 fF on each bit line) are estimated in the sampling-network level of circuits/sar_adc.sp until the top level
+is drawn. The column From of each table names what the run simulated.
 
-The logic, flow, power, model and tester figures come from later `signoff sim` runs: the logic bench on commit
-2cb468f, the flow and the power bench on commit 7915678, the model bench (5 samples a corner) and model_agreement on
-commit d1c61cb, and the tester bench at tt, slow and fast on the working tree of commit
-72be359, whose runner then printed two more intermediate values. Power adds the analog deck on transistors to the
-routed logic's power report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
-A clean-clone `.ci/run` of commit 3df86fb then printed the same figures for every row of both configurations, with no
-stopped run, and caught the three planted faults of signoff/adc.toml. It ended SIGNOFF OPEN on signoff/adc.toml, with
-bootstrap_stress the only open row (29 of 30 items passed), and SIGNOFF PASS on signoff/comparator.toml.
+Unless a table says otherwise, the figures below come from the clean-clone `.ci/run` of commit CICOMMIT
+(2026-12-26), which runs `signoff run` on every configuration, and each is the worst of the corners at which its row
+is judged (tt, slow and fast unless noted). Power adds the analog deck on transistors to the routed logic's power
+report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
+
+The drawn cells are summarized in the table below, from their own configurations in the same run.
+
+| Item | comparator_core | cdac | bootstrap_switch |
+|---|---|---|---|
+| size | 85.4 um x 156.0 um, 13322 um2 | 148.4 um x 160.1 um, 23751 um2 | 106.2 um x 39.5 um, 4198 um2 |
+| DRC, kit deck with its maximal rule set | no error | no error | no error |
+| LVS | match, 83 devices, 21 ports | match | match, 19 devices, 6 ports |
+| extracted wiring capacitance | 1169 fF | 91 wiring capacitors, 98.9 fF from TOP to ground | 164 fF |
+| row on the block alone | comparator_core_loop, CORELOOP | cdac_weights, CDACW | bootstrap_ron_drawn, SWRON |
 
 ![Comparator core layout](doc/comparator_core_layout.png)
 
-The drawn core is summarized in the table below (`signoff run signoff/comparator.toml`).
+The comparator core places its input pair as DUMA XM1A XM2A XM2B XM1B DUMB in a ptap ring, splits the cross-coupled
+latch pairs and the preamplifier clamp the same way beside the axis, and sets the two Cof capacitors side by side.
+Every track is written out in the script and mirrored about the axis, and INP and INN run on a split track with a
+VSS track on each side, in a channel that carries no latch node. The extracted capacitance of each differential pair
+is given below in fF, from the extracted netlist of signoff/comparator.toml.
 
-| Item | Result |
-|---|---|
-| size | 77.7 um x 99.7 um, 7742 um2 |
-| DRC, kit deck with its maximal rule set | no error |
-| LVS | match, 83 devices and 21 ports |
-| extracted wiring capacitance | 944 fF |
-| comparator_core_loop (own bias, drawn core alone) | 72.9 deg at slow, 84.4 at tt, 89.5 at fast |
+CAPTABLE
+
+The coupling of each phase line onto the P half (INP, GP, OP1, XP, TP, YP) and onto the N half (the matching N nets)
+is given below in fF.
+
+PHASETABLE
+
+![DAC array layout](doc/cdac_layout.png)
+
+The array places 32 x 32 units of 2 um x 2 um cap_cmim inside a ring of 132 dummy units whose plates are tied to VSS.
+B9 to B6 take whole columns in mirrored pairs about the axis and B5 to B1 sit in the two centre columns, point
+symmetric about the centre, so that a linear gradient cancels in each of them. B0 and BD are single units at the
+two centre places. The top plate is TopMetal1 rows joined by two TopMetal2 spines over the outer columns and leaves at
+the north edge, and the bit lines run on Metal4 under the columns to Metal3 buses and ports at the south edge.
+
+![Sampling switch layout](doc/bootstrap_switch_layout.png)
+
+The switch places its devices in one row with the boost capacitor beside the switch device, the NMOS devices on GATE in
+a ptap ring, XPASS and XCHARGE in an ntap ring tied to TOP, and VSS shields between its channel tracks. Its wiring
+still puts over 20 fF on BOTTOM and PASS, which sets the stress figure at slow (failure note 33).
 
 The specification's rows and the project's rows are listed below.
 

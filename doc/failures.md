@@ -498,3 +498,14 @@ through with the cap at 0.25 ns (-0.084 mV) and at 0.15 ns (-0.084 mV), and stop
 100 Newton iterations a step. The stops thus fall on samples where a step happens to straddle an edge, at any cap.
 The frames now step at most 0.15 ns, the one cap with no stop seen so far, at about 15 % more CPU time than 0.25 ns,
 and comparator_offset stands in signoff/pending until all 60 samples run through.
+
+## 36 Model agreement's converter run stopped with the drawn array and switch
+
+In the clean-clone CI of commit b8144c5, the first with the array, the switch and the redrawn core all extracted, the
+converter deck inside model_agreement stopped at 3.54 us at tt on a time step too small, so the row has no figure.
+The model's own parameters had been taken (alpha 0.97989 from the whole sampling network, threshold bracket 0.074 mV
+wide after three frames). The converter rows ran through at tt, slow and fast in the same run with the same deck and
+step cap of 0.25 ns, on other inputs. It is the stop of note 26, and as with the offset frames, it falls on whichever
+run happens to straddle a logic edge with a large step. model_agreement met at tt with 0 LSB on commit a94d081, with the
+drawn array but the schematic switch and the earlier core (`signoff sim signoff/adc.toml model_agreement --corner tt`,
+agreeing model offsets -0.364 to +0.336 mV, agreeing gains -0.025 % to +0.050 %). The row stands pending.
