@@ -57,14 +57,35 @@ The comparator core places its input pair as DUMA XM1A XM2A XM2B XM1B DUMB in a 
 latch pairs and the preamplifier clamp the same way beside the axis, and sets the two Cof capacitors side by side.
 Every track is written out in the script and mirrored about the axis, and INP and INN run on a split track with a
 VSS track on each side, in a channel that carries no latch node. The extracted capacitance of each differential pair
-is given below in fF, from the extracted netlist of signoff/comparator.toml.
+is given below in fF. It comes from a Magic extraction of the cell at commit 5a00b6b with the sign-off tool's own
+extraction commands, run on a copy of the GDS that carries a label on every internal net. The labels merged no
+nets, and the labelled and unlabelled extractions list the same 115 devices and 583 capacitors.
 
-CAPTABLE
+| Pair | P to VSS | N to VSS | P to VDD | N to VDD | P to N | P total | N total | P - N |
+|---|---|---|---|---|---|---|---|---|
+| INP, INN | 15.76 | 15.76 | 0.79 | 0.79 | 0.00 | 18.46 | 18.46 | 0.00 |
+| GP, GN | 14.89 | 14.91 | 1.14 | 1.14 | 5.33 | 25.42 | 25.44 | -0.02 |
+| OP1, ON1 | 25.27 | 24.33 | 0.66 | 0.79 | 12.95 | 42.99 | 42.11 | +0.87 |
+| XP, XN | 10.41 | 10.42 | 0.00 | 0.00 | 0.43 | 14.72 | 14.70 | +0.01 |
+| YP, YN | 17.72 | 21.19 | 15.60 | 11.77 | 13.61 | 53.98 | 54.77 | -0.79 |
+| TP, TN | 0.75 | 0.76 | 0.00 | 0.00 | 0.00 | 4.15 | 4.12 | +0.03 |
+| HP, HN | 3.33 | 3.35 | 2.12 | 2.12 | 0.00 | 13.66 | 13.66 | 0.00 |
 
-The coupling of each phase line onto the P half (INP, GP, OP1, XP, TP, YP) and onto the N half (the matching N nets)
-is given below in fF.
+The explicit tracks leave OP1 and ON1 0.87 fF (2.0 %) apart and YP and YN 0.79 fF (1.5 %), in their capacitance to
+VSS and VDD rather than in their coupling. The cause was not traced. The offset rows are simulated on this extraction,
+so their figures include the imbalance.
 
-PHASETABLE
+The coupling of each phase line onto the P half (INP, GP, OP1, XP, TP, YP, HP) and onto the N half (the matching N
+nets) is given below in fF.
+
+| Phase line | Onto P | Onto N |
+|---|---|---|
+| ISO, ISO_B | 0.05, 0.31 | 0.05, 0.31 |
+| SHORT, SHORT_B | 0.03, 0.05 | 0.03, 0.05 |
+| EQ, EQ_B | 0.10, 0.12 | 0.08, 0.14 |
+| AZ, AZ_B | 0.28, 0.12 | 0.28, 0.12 |
+| GRST, GRST_B | 0.23, 0.15 | 0.23, 0.15 |
+| LATCH, LATCH_B | 0.84, 1.69 | 0.84, 1.73 |
 
 ![DAC array layout](doc/cdac_layout.png)
 
@@ -132,23 +153,23 @@ runs (failure note 26). The history drift at fast, 0.112 mV, stays above the arc
 | fast | -0.75 to +0.73 mV | -0.35 to +0.37 mV | 0.038 mV | 0.112 mV |
 
 The converter converts the eight inputs below at every corner. Its figure is the largest distance of an integer code
-from the codes' best-fit line, so it holds up to half an LSB of quantization besides the converter's own error. At
-fast it is 0.000 LSB only because the inputs' spacing of 0.2171 V is exactly 141.00 LSB there. INL and DNL proper come
-from the transition search on the model. The offset is taken against the code centre 511.5, because the codes round
-down.
+from the codes' best-fit line, so it holds up to half an LSB of quantization besides the converter's own error. INL and
+DNL proper come from the transition search on the model. The offset is taken against the code centre 511.5, because
+the codes round down. Most of the gain error of 2.1 % to 2.5 % is the array's gain alpha, 0.980 at tt in the model
+bench's run of the whole sampling network with the drawn array, its wiring and the estimated route between cells.
 
 | Input (V) | Code at tt | Code at slow | Code at fast |
 |---|---|---|---|
-| -0.7600 | 19 | 19 | 18 |
-| -0.5429 | 159 | 160 | 159 |
-| -0.3258 | 300 | 300 | 300 |
-| -0.1087 | 441 | 441 | 441 |
-| 0.1084 | 582 | 582 | 582 |
-| 0.3255 | 723 | 722 | 723 |
-| 0.5426 | 863 | 863 | 864 |
-| 0.7597 | 1004 | 1004 | 1005 |
-| offset, gain error | -0.03 LSB, 1.32% | -0.03 LSB, 1.25% | +0.10 LSB, 1.48% |
-| integer codes from the best-fit line | 0.464 LSB | 0.393 LSB | 0.000 LSB |
+| -0.7600 | 14 | 15 | 13 |
+| -0.5429 | 156 | 156 | 155 |
+| -0.3258 | 298 | 298 | 298 |
+| -0.1087 | 440 | 440 | 440 |
+| 0.1084 | 582 | 582 | 583 |
+| 0.3255 | 725 | 724 | 725 |
+| 0.5426 | 867 | 866 | 867 |
+| 0.7597 | 1009 | 1008 | 1010 |
+| offset, gain error | -0.03 LSB, 2.33% | -0.28 LSB, 2.14% | -0.03 LSB, 2.50% |
+| integer codes from the best-fit line | 0.464 LSB | 0.583 LSB | 0.417 LSB |
 
 The real-number model in model/ runs the SAR logic's own RTL in Icarus. Its parameters come from block simulations
 at the run's corner and mismatch sample: each array's bit weights and gain alpha from an .ac run of the cdac with its
