@@ -115,8 +115,11 @@ CCMP     cmp_out 0 10f
 * does not converge with the logic held in reset, so the run starts from
 * zero (uic) and settles while reset is held in the first clock. rshunt
 * gives each floating MIM node of the array a path to ground for the
-* matrix.
-.option xtrtol=7 rshunt=1e12
+* matrix. The trapezoidal rule replaces the configuration's Gear: with Gear
+* and the 0.25 ns cap, model_agreement's inputs stopped at 3.54 us at tt on
+* a time step too small, and trap ran them through with the same eight
+* codes as Gear at a 0.2 ns cap, in 19 % less CPU time (failure note 37).
+.option xtrtol=7 rshunt=1e12 method=trap
 
 * ============================================================================
 * Control

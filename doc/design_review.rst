@@ -166,6 +166,9 @@ The table below lists every finding of the three readings.
      - Every track written out in one list a channel and mirrored about the axis, pairs taking turns on the lower
        track, ports labelled where their tracks end at the cell's edge.
      - The extracted coupling table; comparator_resolve, which failed on the first redrawn cut (failure note 32).
+       The pairs still differ after the redraw: OP1 and ON1 by 0.87 fF (2.0 %), YP and YN by 0.79 fF (1.5 %), from
+       devices' own capacitance and the crossings at the latch, not from the tracks (README section 2, capacitance
+       table from Magic's extraction of the drawn core).
    * - R18
      - The converter's offset was taken against code 512 while the codes round down, so an ideal converter printed
        -0.40 to -0.50 LSB, and the documents gave that as the macro's offset.

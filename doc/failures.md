@@ -509,3 +509,15 @@ step cap of 0.25 ns, on other inputs. It is the stop of note 26, and as with the
 run happens to straddle a logic edge with a large step. model_agreement met at tt with 0 LSB on commit a94d081, with the
 drawn array but the schematic switch and the earlier core (`signoff sim signoff/adc.toml model_agreement --corner tt`,
 agreeing model offsets -0.364 to +0.336 mV, agreeing gains -0.025 % to +0.050 %). The row stands pending.
+
+## 37 The stop of note 36 reproduced, and the converter deck on the trapezoidal rule
+
+The converter deck that model_agreement composed at tt (commit f50b468, `signoff sim signoff/adc.toml model_agreement
+--corner tt`) was copied and run alone with ngspice on one thread. Cut at 3.6 us, it stopped at 3.54208 us as in the
+CI, 0.4 ns into the rising clock edge two clocks after PD's release in the second slot, with the failed step at
+3.1e-22 s and no cause recorded. Pivrel at 1e-2 stopped at the same instant. ngspice uses Sparse 1.3 in this deck
+already, so the linear solver was not changed. Run to its end of 22.1 us, the deck ran through with Gear at a
+0.2 ns cap (1699 CPU s) and with the trapezoidal rule at the 0.25 ns cap (1375 CPU s), and both gave the same eight
+codes (14, 155, 298, 440, 583, 724, 867, 1008). benches/converter.sp now sets method=trap over the configuration's
+Gear, for the converter rows and model_agreement alike; the offset frames keep Gear at 0.15 ns. One run through is
+not a proof that no run stops, so the CI's converter runs decide whether model_agreement leaves signoff/pending.
