@@ -114,6 +114,13 @@ XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
 +        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
 
+* The trapezoidal rule replaces the configuration's Gear. With Gear and the
+* 0.15 ns cap, fast sample 5 stopped on a time step too small at 922 ns,
+* half a nanosecond into the clock edge that steps the bottom plates to the
+* test value; trap ran it through, and on fast samples 1 to 4 its
+* thresholds lay within 2 uV of Gear's (failure note 38).
+.option method=trap
+
 * ============================================================================
 * Control
 * ============================================================================
@@ -166,6 +173,25 @@ meas tran dy1   find dy at=tlat
 meas tran dp1   find dp at=tlat
 let sample_error_mv = 1e3*dsamp
 echo "sample_error_mv = $&sample_error_mv"
+* plates' differential 5 ns before each of the ten latch edges, beside the
+* residue that the bottom plates set (all high, zero at the tenth): what is
+* left at the tenth is the sampling error and the kicks of the nine latch
+* edges before it (R16)
+let k = 1
+while k le 10
+  set kk = "$&k"
+  meas tran tle when v(latch)=vh rise=$kk td=100n
+  let tpre = tle - 5n
+  set tpre = "$&tpre"
+  meas tran dpre find dp at=$tpre
+  let dpre_mv = 1e3*dpre
+  let dbot_mv = 780/2^(k-1)
+  if k eq 10
+    let dbot_mv = 0
+  end
+  echo "# latch edge $kk: plates $&dpre_mv mV 5 ns before it, bottom-plate residue $&dbot_mv mV"
+  let k = k + 1
+end
 set vh  = "$&vh"
 set dy1 = "$&dy1"
 set dp1 = "$&dp1"

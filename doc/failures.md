@@ -521,3 +521,21 @@ already, so the linear solver was not changed. Run to its end of 22.1 us, the de
 codes (14, 155, 298, 440, 583, 724, 867, 1008). benches/converter.sp now sets method=trap over the configuration's
 Gear, for the converter rows and model_agreement alike; the offset frames keep Gear at 0.15 ns. One run through is
 not a proof that no run stops, so the CI's converter runs decide whether model_agreement leaves signoff/pending.
+
+## 38 An offset sample stopped at fast, and the offset deck on the trapezoidal rule
+
+The clean-clone CI of commit 5ddf749 (83.1 minutes, SIGNOFF OPEN) ran model_agreement through on the trapezoidal
+rule of note 37 with 0 LSB, so that row left signoff/pending. In the same run comparator_offset fast sample 5 stopped
+at 922.14 ns on a time step too small, "trouble with node ibias", half a nanosecond into the clock edge that steps the
+bottom plates to the test value in the first frame, so 59 of 60 samples gave a value and the row was void. This is
+the fourth attempt on the stop of note 26, after the step caps of notes 26 and 32. `signoff sim signoff/adc.toml
+comparator_offset --corner fast --samples 5` was run twice on commit 5ddf749 with the print of the plates before
+each latch edge added: once as it stands, where sample 5 stopped at the same instant, and once on a copy whose offset
+deck sets method=trap, where all five ran through. On samples 1 to 4 the two rules gave thresholds within 2 uV of
+each other (-0.2167 and -0.2149 mV, -0.3733 and -0.3720, -0.1349 and -0.1342, -0.4151 and -0.4148) and history
+drifts within 0.2 uV, in the same CPU time (5.6 to 6.4 minutes a sample, five at once). Sample 5 gave +0.2571 mV.
+benches/comparator_offset.sp now sets method=trap and keeps the 0.15 ns cap. The next clean-clone CI decides whether
+comparator_offset leaves signoff/pending.
+
+The history drift of the fast samples in that CI, with the drawn array and switch in the bench, is 0.168 to 0.190 mV,
+against 0.112 mV at most before they were drawn; offset_drift_budget stays pending with the new figure.
