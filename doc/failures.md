@@ -534,8 +534,11 @@ each latch edge added: once as it stands, where sample 5 stopped at the same ins
 deck sets method=trap, where all five ran through. On samples 1 to 4 the two rules gave thresholds within 2 uV of
 each other (-0.2167 and -0.2149 mV, -0.3733 and -0.3720, -0.1349 and -0.1342, -0.4151 and -0.4148) and history
 drifts within 0.2 uV, in the same CPU time (5.6 to 6.4 minutes a sample, five at once). Sample 5 gave +0.2571 mV.
-benches/comparator_offset.sp now sets method=trap and keeps the 0.15 ns cap. The next clean-clone CI decides whether
-comparator_offset leaves signoff/pending.
+benches/comparator_offset.sp now sets method=trap and keeps the 0.15 ns cap. In the clean-clone CI of commit 0096cb7
+all 60 samples ran through and the row was met at every corner (3-sigma bands -0.40 to +0.37 mV at tt, -0.52 to
++0.51 mV at slow, -0.88 to +0.76 mV at fast); that run ended FAIL only because comparator_offset still stood in
+signoff/pending, and signoff fails a pending row under which nothing fails. The row was removed, and the CI was run
+again on the commit that removes it.
 
 The history drift of the fast samples in that CI, with the drawn array and switch in the bench, is 0.168 to 0.190 mV,
 against 0.112 mV at most before they were drawn; offset_drift_budget stays pending with the new figure.
