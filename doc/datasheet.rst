@@ -318,8 +318,7 @@ were simulated as extracted from their layouts (capacitance only), wherever the 
 dac_driver and bias are then schematics that carry their own estimated wire loads, and the wires between the cells
 are estimated in the sampling-network level of the netlist (subckt sar_sampling), at 20 fF on each top plate and
 10 fF on each bit line. Schematic means schematics alone, and extracted layout means one drawn block alone in its own
-configuration. Extracted core, which applies only to figures taken before the array and the switch were drawn, means
-the comparator core as extracted with every other block as a schematic.
+configuration.
 
 The figures come from the runs listed in the table below, named in the tables by their letter.
 
@@ -330,13 +329,6 @@ The figures come from the runs listed in the table below, named in the tables by
    * - Run
      - Command
      - Commit
-   * - A
-     - ``signoff sim signoff/adc.toml`` with the bench of each row at tt, slow and fast. The clean-clone CI of commit
-       b98ad17 printed the same figures.
-     - 6c2367b or its working tree
-   * - B
-     - ``signoff run signoff/comparator.toml`` (drawn core alone, DRC, LVS, extraction)
-     - 6c2367b
    * - C
      - ``make crossings``
      - 6c2367b
@@ -346,23 +338,10 @@ The figures come from the runs listed in the table below, named in the tables by
    * - E
      - ``signoff sim signoff/adc.toml flow --corner tt``
      - 7915678
-   * - F
-     - ``signoff sim signoff/adc.toml power --corner tt``
-     - 7915678
-   * - G
-     - ``signoff sim signoff/adc.toml tester --corner tt,slow,fast``
-     - working tree of 72be359
-   * - H
-     - ``signoff sim signoff/adc.toml model --corner tt,slow,fast --samples 5`` and ``signoff sim signoff/adc.toml
-       model_agreement --corner tt``
-     - d1c61cb
-   * - I
-     - ``.ci/run`` in a clean clone, which runs ``signoff run signoff/adc.toml``
-     - 3df86fb
    * - J
      - ``.ci/run`` in a clean clone, which runs ``signoff run`` on signoff/adc.toml, signoff/comparator.toml,
        signoff/cdac.toml and signoff/bootstrap_switch.toml
-     - CICOMMIT
+     - eba4f43
 
 5.2 Converter
 -------------
@@ -402,45 +381,45 @@ converter's own error. INL and DNL come from the transition search on the model 
      - design
      -
    * - integer codes from their best-fit line, eight inputs
-     - 0.000
      - 0.464
      - 0.464
+     - 0.583
      - LSB
      - 1.0 at tt, 2.0 at every corner
-     - extracted core
-     - A
+     - extracted
+     - J
    * - offset, against code centre 511.5
+     - -0.28
      - -0.03
      - -0.03
-     - +0.10
      - LSB
      -
-     - extracted core
-     - A
+     - extracted
+     - J
    * - gain error
-     - 1.25
-     - 1.32
-     - 1.48
+     - 2.14
+     - 2.33
+     - 2.53
      - %
      -
-     - extracted core
-     - A
+     - extracted
+     - J
    * - power at 1 MS/s, in all
      -
-     - 156.4
+     - 161.5
      -
      - uW
      - 300 at tt
-     - extracted core, routed layout
-     - F
+     - extracted, routed layout
+     - J
    * - power of the analog blocks and reference
      -
-     - 98.3
+     - 103.4
      -
      - uW
      -
-     - extracted core
-     - F
+     - extracted
+     - J
    * - power of the logic
      -
      - 58.1
@@ -448,14 +427,13 @@ converter's own error. INL and DNL come from the transition search on the model 
      - uW
      -
      - routed layout
-     - F
+     - J
 
 The power counts VDD·I(VDD), 0.8 V·I(REFP) and VDD·IBIAS for the bias current over three conversions after a settling
 one. The logic's part is the routed power report of the logic with its switching activity taken from a 1 MS/s Icarus
 run. Power was simulated at tt only, where the specification gives its limit.
 
-The codes of the eight inputs are given in the table below (run A, extracted core). At fast the codes rise in steps of
-exactly 141, because the spacing of 0.2171 V is 141.00 LSB there, so their distance from the best-fit line is zero.
+The codes of the eight inputs are given in the table below (run J, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -466,42 +444,42 @@ exactly 141, because the spacing of 0.2171 V is 141.00 LSB there, so their dista
      - Code at slow
      - Code at fast
    * - -0.7600
-     - 19
-     - 19
-     - 18
+     - 14
+     - 15
+     - 13
    * - -0.5429
-     - 159
-     - 160
-     - 159
+     - 156
+     - 156
+     - 155
    * - -0.3258
-     - 300
-     - 300
-     - 300
+     - 298
+     - 298
+     - 297
    * - -0.1087
-     - 441
-     - 441
-     - 441
+     - 440
+     - 440
+     - 440
    * - 0.1084
      - 582
      - 582
-     - 582
+     - 583
    * - 0.3255
-     - 723
-     - 722
-     - 723
+     - 725
+     - 724
+     - 725
    * - 0.5426
-     - 863
-     - 863
-     - 864
+     - 867
+     - 866
+     - 867
    * - 0.7597
-     - 1004
-     - 1004
-     - 1005
+     - 1009
+     - 1008
+     - 1010
 
 The transfer at the three corners and each code's distance from its corner's best-fit line are plotted below. The
-plot was drawn by scripts/plot_datasheet.py (``make plots``) from the run folder of run I, whose codes are those of the
-table above. At fast every code lies on the line. The differential nonlinearity and the dynamic figures are left to
-the model, whose figures are listed in section 5.7.
+plot was drawn by scripts/plot_datasheet.py (``make plots``) from the run folder of run J, whose codes are those of the
+table above. The differential nonlinearity and the dynamic figures are left to the model, whose figures are listed in
+section 5.7.
 
 .. image:: converter_transfer.png
    :alt: Converter transfer and best-fit line error at tt, slow and fast
@@ -528,65 +506,65 @@ noise analysis, and includes the sampled noise of the storage capacitors.
      - From
      - Run
    * - offset, mean - 3 sigma
-     - -0.75
-     - -0.56
-     - -0.56
+     - -0.88
+     - -0.40
+     - -0.40
      - mV
      - -1.0
-     - extracted core
-     - A
+     - extracted
+     - J
    * - offset, mean + 3 sigma
-     - 0.51
-     - 0.51
-     - 0.73
+     - 0.37
+     - 0.37
+     - 0.76
      - mV
      - 1.0
-     - extracted core
-     - A
+     - extracted
+     - J
    * - decision time for 0.4 mV after a full-scale residue
-     - 3.56
-     - 4.69
-     - 7.45
+     - 2.64
+     - 3.60
+     - 5.91
      - ns
      - 41.7
-     - extracted core
-     - A
+     - extracted
+     - J
    * - input-referred noise (.noise estimate)
-     - 0.085
-     - 0.090
-     - 0.148
+     - 0.089
+     - 0.092
+     - 0.152
      - mV rms
      - 0.3
-     - extracted core
-     - A
+     - extracted
+     - J
    * - autozero loop phase margin, in the macro's bias
-     - 72.8
-     - 84.2
-     - 89.4
+     - 75.8
+     - 87.5
+     - 93.4
      - deg
      - 60
-     - extracted core
-     - A
+     - extracted
+     - J
    * - autozero loop phase margin, drawn core alone
-     - 72.9
-     - 84.4
-     - 89.5
+     - 75.9
+     - 87.6
+     - 93.5
      - deg
      -
      - extracted layout
-     - B
+     - J
    * - largest bias kick on VBN and VBP in a latch phase
-     - 0.82
-     - 1.30
-     - 1.86
+     - 0.70
+     - 1.08
+     - 1.54
      - mV
      - 2
-     - extracted core
-     - A
+     - extracted
+     - J
 
-The offset samples at each corner are given in the table below (run A, extracted core). The history drift is the
-largest difference of threshold between the three conversion histories, and at fast it stays above the architecture's
-budget of 0.1 mV (SAR ADC macro: architecture and budgets, section 5), although the offset limit is met.
+The offset samples at each corner are given in the table below (run J, extracted). The history drift is the largest
+difference of threshold between the three conversion histories, and at fast it stays above the architecture's budget
+of 0.1 mV (SAR ADC macro: architecture and budgets, section 5), although the offset limit is met.
 
 .. list-table::
    :header-rows: 1
@@ -598,22 +576,22 @@ budget of 0.1 mV (SAR ADC macro: architecture and budgets, section 5), although 
      - Largest sampling error (mV)
      - Largest history drift (mV)
    * - tt
-     - -0.56 to +0.51
-     - -0.28 to +0.24
-     - 0.051
-     - 0.076
+     - -0.40 to +0.37
+     - -0.29 to +0.18
+     - 0.057
+     - 0.023
    * - slow
-     - -0.67 to +0.60
-     - -0.32 to +0.32
-     - 0.035
-     - 0.091
+     - -0.52 to +0.51
+     - -0.35 to +0.24
+     - 0.028
+     - 0.014
    * - fast
-     - -0.75 to +0.73
-     - -0.35 to +0.37
-     - 0.038
-     - 0.112
+     - -0.88 to +0.76
+     - -0.42 to +0.38
+     - 0.044
+     - 0.190
 
-The drawn core passed the checks given in the table below (run B).
+The drawn core passed the checks given in the table below (run J).
 
 .. list-table::
    :header-rows: 1
@@ -626,9 +604,9 @@ The drawn core passed the checks given in the table below (run B).
    * - LVS
      - match, 83 devices and 21 ports
    * - extracted wiring capacitance
-     - 944 fF
+     - 1169 fF
 
-The offset samples of run I, 20 a corner on the extracted core, are plotted below with each corner's mean and
+The offset samples of run J, 20 a corner, are plotted below with each corner's mean and
 3-sigma band against the limit of 1.0 mV.
 
 .. image:: comparator_offset.png
@@ -654,41 +632,41 @@ specification's.
      - From
      - Run
    * - sampling switch on-resistance, 0.15 V to 0.95 V
-     - 153
-     - 167
-     - 236
+     - 164
+     - 182
+     - 410
      - ohm
      - 1000
-     - schematic
-     - A
+     - extracted
+     - J
    * - sampling switch on-resistance, drawn switch alone
-     - @RD1
-     - @RD2
-     - @RD3
+     - 166
+     - 184
+     - 272
      - ohm
      - 1000
      - extracted layout
      - J
    * - sampling switch, margin of the largest terminal voltage below VDD
-     - -38.2
-     - -24.8
-     - -24.8
+     - -50.3
+     - -8.1
+     - -8.1
      - mV
      - 0, **not met**
-     - schematic
-     - A
+     - extracted
+     - J
    * - DAC driver bottom-plate time constant
-     - 0.504
-     - 0.639
-     - 0.906
+     - 0.606
+     - 0.754
+     - 1.053
      - ns
      - 2
-     - schematic
-     - A
+     - extracted
+     - J
    * - largest bit-weight error of the drawn array
-     - @CW1
-     - @CW2
-     - @CW3
+     - 0.085
+     - 0.093
+     - 0.102
      - LSB
      - 0.25
      - extracted layout
@@ -700,7 +678,7 @@ specification's.
      - ns
      - 300
      - schematic
-     - A
+     - J
    * - bias cell current in power-down
      - 0.0002
      - 0.0009
@@ -708,15 +686,15 @@ specification's.
      - uA
      - 2
      - schematic
-     - A
+     - J
    * - gap in the end-of-sampling order
-     - 1.73
-     - 3.07
-     - 5.46
+     - 1.58
+     - 2.86
+     - 5.09
      - ns
      - 1
      - schematic
-     - A
+     - J
    * - equalizer pulse width
      - 5.17
      - 9.11
@@ -724,7 +702,7 @@ specification's.
      - ns
      - 3
      - schematic
-     - A
+     - J
    * - gap from equalizer to latch
      - 0.88
      - 1.07
@@ -732,7 +710,7 @@ specification's.
      - ns
      - 0.3
      - schematic
-     - A
+     - J
    * - gain-stage reset held after the equalizer
      - 3.85
      - 6.80
@@ -740,7 +718,7 @@ specification's.
      - ns
      - 2
      - schematic
-     - A
+     - J
    * - gain-stage reset open before the latch
      - 12.2
      - 24.0
@@ -748,7 +726,7 @@ specification's.
      - ns
      - 5
      - schematic
-     - A
+     - J
    * - comparator phase edges in power-down
      - 0
      - 0
@@ -756,7 +734,7 @@ specification's.
      -
      - 0
      - schematic
-     - A
+     - J
 
 The drawn array and the drawn switch passed the checks given in the table below (run J). Their rows on the block
 alone are given in the table above. The bit-weight error is counted in LSB of the differential DAC, and the array's
@@ -770,24 +748,24 @@ bench holds its plates with ideal sources, so the supply of the corner acts on n
      - cdac
      - bootstrap_switch
    * - DRC, kit deck with its maximal rule set
-     - @DRC1
-     - @DRC2
+     - no error
+     - no error
    * - LVS
-     - @LVS1
-     - @LVS2
+     - match, 1156 devices and 13 ports
+     - match, 19 devices and 6 ports
    * - extracted wiring capacitance
-     - @PEX1
-     - @PEX2
+     - 1288 fF
+     - 164 fF
 
-The sampling switch misses its stress row at every corner, by 24.8 mV at tt, 38.2 mV at slow and 28.5 mV at fast. Its
-boosted devices stay below VDD, but edge overshoots of 15 mV to 38 mV past the rails remain on its internal nodes, and
-at slow about half of the figure comes from the bench's own driver of the switch's enable. Driven by phase_gen as in
-the macro, the switch's margin at slow is -68.1 mV instead (a scratch run of the bench, not kept), because phase_gen's
-TRK_B output overshoots VDD by 68 mV at its falling edge. The row is pending.
+The sampling switch misses its stress row at every corner, by 8.1 mV at tt, 50.3 mV at slow and 8.3 mV at fast, in
+the switch's bench with phase_gen driving the drawn switch as in the macro (run J). Edge kicks of 3 mV to 10 mV on the
+switch's BOTTOM, HOLD and PASS nodes remain at every corner, and at slow the drawn switch's wiring lets the boosted gate
+lead BOTTOM at turn-off. The row is pending (SAR ADC macro on IHP SG13G2, section 5).
 
 The shortest benches of each block were also run at four corners that cross the sign-off corners' supply, temperature
-and passives (run C, drawn comparator core). Every row was met there except the switch's stress margin, whose worst
-figure was again -38.2 mV (ss, 1.08 V, -40 C, bcs). The corners and figures are listed in SAR ADC macro on IHP SG13G2,
+and passives (run C, drawn comparator core, schematic array and switch; not run again since the array and the switch
+were drawn). Every row was met there except the switch's stress margin, whose worst figure was -38.2 mV (ss, 1.08 V,
+-40 C, bcs) with the schematic switch and the bench's own driver. The corners and figures are listed in SAR ADC macro on IHP SG13G2,
 section 3.
 
 5.5 Logic
@@ -855,10 +833,11 @@ the routed layout with its extracted parasitics at the kit's slow and fast libra
 5.6 Tester mode
 ---------------
 
-Tester mode was simulated on transistors with the drawn core extracted. The macro first converts +0.4 V and -0.4 V
-in normal mode, and a second run holds each converted code and the code above it on the DAC in tester mode. A fifth
-frame holds +0.4 V against code 253, at the edge of the tester range of section 7.6. The results are given in the
-table below.
+Tester mode was simulated on transistors with the core, the arrays and the switches extracted. The macro first
+converts +0.4 V and -0.4 V in normal mode (codes 773 and 249 at tt, 773 and 250 at slow, 774 and 249 at fast), and a
+second run holds each converted code and the code above it on the DAC in tester mode. A fifth frame holds +0.4 V
+against the code 1024 minus the converted one (251 at tt and slow, 250 at fast), at the edge of the tester range of
+section 7.6. The results are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -871,32 +850,32 @@ table below.
      - From
      - Run
    * - codes converted at +0.4 V and -0.4 V
-     - 771, 252
-     - 771, 252
-     - 771, 252
-     - extracted core
-     - G
+     - 773, 249
+     - 773, 249
+     - 774, 250
+     - extracted
+     - J
    * - wrong CMP_OUT signs in 40 bit cycles (limit 0)
      - 0
      - 0
      - 0
-     - extracted core
-     - G
+     - extracted
+     - J
    * - largest voltage across two terminals of a sampling-switch device at the range edge
-     - 1.151 V
-     - 1.223 V
-     - 1.344 V
-     - extracted core
-     - G
+     - 1.096 V
+     - 1.207 V
+     - 1.327 V
+     - extracted
+     - J
    * - the same, above VDD
-     - 22.8 mV
-     - 22.8 mV
-     - 71.3 mV
-     - extracted core
-     - G
+     - 6.6 mV
+     - 6.6 mV
+     - 16.0 mV
+     - extracted
+     - J
 
-The terminal voltage above VDD comes from the same edge overshoots of the phase drivers that leave bootstrap_stress
-unmet, and is 71.3 mV at slow.
+The terminal voltage above VDD comes from the same edge kicks inside the switch that leave bootstrap_stress unmet,
+and is 16.0 mV at slow.
 
 5.7 Model
 ---------
@@ -919,57 +898,63 @@ coherent sine of 4096 samples, five samples a corner, are given in the table bel
      - From
      - Run
    * - SNDR
-     - 61.00 dB
-     - 61.32 to 61.36 dB
-     - 61.37 dB
+     - 60.96 dB
+     - 61.28 to 61.43 dB
+     - 61.48 dB
      - at least 56 dB
      - model
-     - H
+     - J
    * - SFDR (stretch row)
-     - 80.17 dB
-     - 80.17 to 83.35 dB
-     - 83.35 dB
+     - 79.42 dB
+     - 80.97 to 84.78 dB
+     - 84.78 dB
      - at least 68 dB
      - model
-     - H
+     - J
    * - alpha from the cdac
-     - 0.98544
-     - 0.98676
-     - 0.98785
+     - 0.97543
+     - 0.97754
+     - 0.97930
      -
-     - schematic
-     - H
+     - extracted
+     - J
    * - largest DNL of the arrays
-     - 0.10 LSB
+     - 0.16 LSB
+     - 0.18 to 0.36 LSB
+     - 0.39 LSB
      -
-     - 0.15 LSB
-     -
-     - schematic
-     - H
+     - extracted
+     - J
    * - comparator threshold, shortened history
-     - -0.18 mV
-     - -0.16 to +0.11 mV
-     - +0.25 mV
+     - -0.26 mV
+     - -0.21 to +0.07 mV
+     - +0.19 mV
      -
-     - extracted core
-     - H
-   * - comparator noise, .noise estimate
-     - 83 uV
-     - 88 to 90 uV
-     - 149 uV
+     - extracted
+     - J
+   * - comparator noise at the decision, .noise estimate
+     - 60 uV
+     - 60 uV
+     - 79 uV
      -
-     - extracted core
-     - H
+     - extracted
+     - J
+   * - comparator noise stored once a conversion (autozero and kT/C of Cof)
+     - 49 uV
+     - 68 to 70 uV
+     - 130 uV
+     -
+     - extracted
+     - J
    * - largest code difference from the transistors on the eight inputs, tt
      -
      - 0 LSB
      -
      - at most 1 LSB
-     - model and extracted core
-     - H
+     - model and extracted
+     - J
 
-The model's output spectrum for tt sample 1 of run I (SNDR 61.3 dB, SFDR 80.2 dB) is plotted below. Run I gave the
-same model figures as run H to the last digit.
+The model's output spectrum for tt sample 1 of run J (SNDR 61.4 dB, SFDR 84.8 dB) is plotted below.
 
 .. image:: model_spectrum.png
    :alt: Model output spectrum, -0.5 dBFS sine, 4096 samples
@@ -979,8 +964,9 @@ same model figures as run H to the last digit.
 ========================
 
 In power-down the analog blocks draw almost nothing, as the table below shows. The first row counts the currents of
-VDD, REFP and the IBIAS source together, with PD high, the clock running and a full-scale input applied. The other
-rows come from the bias cell's own bench.
+VDD, REFP and the IBIAS source together, with PD high, the clock running and a full-scale input applied, and was
+simulated at fast only, where the specification gives its limit. The other rows come from the bias cell's own
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -995,13 +981,13 @@ rows come from the bias cell's own bench.
      - From
      - Run
    * - power-down current of the analog blocks
-     - 0.0075
-     - 0.013
-     - 0.733
+     -
+     -
+     - 0.745
      - uA
      - 5 at fast
-     - extracted core
-     - A
+     - extracted
+     - J
    * - bias cell and IBIAS source current in power-down
      - 0.0002
      - 0.0009
@@ -1009,7 +995,7 @@ rows come from the bias cell's own bench.
      - uA
      - 2
      - schematic
-     - A
+     - J
    * - bias settled within 1 % after release
      - 105
      - 153
@@ -1017,7 +1003,7 @@ rows come from the bias cell's own bench.
      - ns
      - 300
      - schematic
-     - A
+     - J
 
 The logic's leakage from DVDD in power-down has not been simulated.
 
@@ -1069,9 +1055,10 @@ then given by the formula below, rounded down and limited to 0 and 1023.
     DOUT = 512 * (1 + Vin / (alpha * Vref))
 
 The full scale is therefore plus and minus alpha * Vref. The system trims this gain by taking the input as alpha * (2
-* DOUT / 1024 - 1) * Vref. The gain errors of section 5.2 (run A) correspond to alpha = 1 / (1 + gain error) of 0.987
-at tt, 0.988 at slow and 0.985 at fast, so alpha varies by about 0.2 % between the corners. The offset of -0.03 LSB to
-+0.10 LSB against the code centre 511.5 is left untrimmed.
+* DOUT / 1024 - 1) * Vref. The gain errors of section 5.2 (run J) correspond to alpha = 1 / (1 + gain error) of 0.977
+at tt, 0.979 at slow and 0.975 at fast, so alpha varies by about 0.4 % between the corners; the model bench's run of
+the whole sampling network gave 0.97754, 0.97930 and 0.97543 (section 5.7). The offset of -0.28 LSB to -0.03 LSB
+against the code centre 511.5 is left untrimmed.
 
 7.6 Tester mode
 ---------------
@@ -1088,7 +1075,7 @@ Outside that range a top plate passes VDD or goes below VSS, which forward-biase
 switches and overstresses the oxide of the isolation and input devices (SAR ADC macro: architecture and budgets,
 section 4). For example, Vin = +0.8 V with TEST_CODE = 0 drives TOPP to about 1.34 V and TOPN below VSS (SAR ADC
 macro: design review findings, section 2, finding R14). Tester mode was simulated in the logic's testbench (run D)
-and on transistors (run G, section 5.6).
+and on transistors (run J, section 5.6).
 
 7.7 Digital interface
 ---------------------

@@ -130,9 +130,10 @@ The table below lists every finding of the three readings.
        a deck. The kick at a latch edge is printed and held to 2 mV by a project row. The stops themselves were
        traced to Newton steps of about 1 ns across logic edges, after which the kit's PSP model returns NaN and
        ngspice does not recover (failure note 26); every deck that simulates phase_gen with the comparator caps
-       its time step at 0.25 ns.
+       its time step at 0.25 ns, the offset deck at 0.15 ns, and the offset and converter decks run on the
+       trapezoidal rule, which ran through two stops that the caps did not remove (failure notes 32, 37 and 38).
      - comparator_resolve (bias_kick, met); comparator_offset (60 of 60 samples), the converter at tt, slow and
-       fast, and the power deck at tt ran through.
+       fast, model_agreement and the power deck at tt ran through in the clean-clone CI of commit eba4f43.
    * - R13
      - The offset row, the converter and the planted faults together exceed the CI time aim.
      - high
@@ -151,14 +152,17 @@ The table below lists every finding of the three readings.
      - Input pair as DUMA XM1A XM2A XM2B XM1B DUMB in a ptap ring, latch pairs and the preamplifier clamp split the
        same way beside the axis with dummies, Cof side by side, n-tap strips beside every PMOS row, the input PMOS
        switches in wells of their own.
-     - comparator_offset at every corner on the redrawn core; the README's table of extracted capacitance of each
-       differential net and phase line.
+     - comparator_offset at every corner on the redrawn core (60 of 60 samples, 3-sigma bands within -0.88 to
+       +0.76 mV, clean-clone CI of commit eba4f43); the README's table of extracted capacitance of each differential
+       net and phase line.
    * - R16
      - INP ran beside LP for 11.3 um and beside HPF for 27 um, so each latch edge kicked the plates' differential
        by 0.61 to 0.66 mV.
      - medium
      - INP and INN share a split track with a VSS track on each side, in a channel that carries no latch node.
-     - The extracted coupling table (INP to INN 0.00 fF, no latch node among the couplings of INP and INN).
+     - The extracted coupling table (INP to INN 0.00 fF, no latch node among the couplings of INP and INN), and
+       comparator_offset, which prints the plates' differential 5 ns before each latch edge: before the tenth, where
+       the residue is zero, it is -0.10 to 0.00 mV at fast over 20 samples (clean-clone CI of commit eba4f43).
    * - R17
      - A channel router in the layout script put the two nets of a pair on different rows, for 1.3 % imbalances of
        OP1 and ON1 and of YP and YN, and the ports were small squares inside the cell.

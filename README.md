@@ -27,16 +27,16 @@ and the integration notes.
 
 ## 2 Results
 
-Three blocks are drawn: the comparator core (scripts/draw_comparator.py), the DAC array (scripts/draw_cdac.py) and
-the bootstrapped sampling switch (scripts/draw_bootstrap_switch.py). Each is signed off in its own configuration of
-kind analog (signoff/comparator.toml, signoff/cdac.toml, signoff/bootstrap_switch.toml), with DRC in the kit's
-KLayout deck on one thread, LVS by Magic and netgen, capacitance extraction and one row on the block alone. Every row
-of signoff/adc.toml simulates these three blocks as extracted (capacitance only). phase_gen, dac_driver and bias are
-simulated as schematics that carry their own estimated wire loads, and the wires between cells (20 fF on each top
-plate, 10 fF on each bit line) are estimated in the sampling-network level of circuits/sar_adc.sp until the top level
-is drawn. The column From of each table names what the run simulated.
+Three blocks are drawn: the comparator core (scripts/draw_comparator.py), the DAC array (scripts/draw_cdac.py) and the
+bootstrapped sampling switch (scripts/draw_bootstrap_switch.py). Each is signed off in its own configuration of kind
+analog (signoff/comparator.toml, signoff/cdac.toml, signoff/bootstrap_switch.toml), with DRC in the kit's KLayout deck
+on one thread, LVS by Magic and netgen, capacitance extraction and one row on the block alone. Every row of
+signoff/adc.toml simulates these three blocks as extracted (capacitance only) wherever its bench holds them.
+phase_gen, dac_driver and bias are simulated as schematics that carry their own estimated wire loads, and the wires
+between cells (20 fF on each top plate, 10 fF on each bit line) are estimated in the sampling-network level of
+circuits/sar_adc.sp until the top level is drawn. The column From of each table names what the run simulated.
 
-Unless a table says otherwise, the figures below come from the clean-clone `.ci/run` of commit CICOMMIT
+Unless a table says otherwise, the figures below come from the clean-clone `.ci/run` of commit eba4f43
 (2026-12-26), which runs `signoff run` on every configuration, and each is the worst of the corners at which its row
 is judged (tt, slow and fast unless noted). Power adds the analog deck on transistors to the routed logic's power
 report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
@@ -47,9 +47,9 @@ The drawn cells are summarized in the table below, from their own configurations
 |---|---|---|---|
 | size | 85.4 um x 156.0 um, 13322 um2 | 148.4 um x 160.1 um, 23751 um2 | 106.2 um x 39.5 um, 4198 um2 |
 | DRC, kit deck with its maximal rule set | no error | no error | no error |
-| LVS | match, 83 devices, 21 ports | match | match, 19 devices, 6 ports |
-| extracted wiring capacitance | 1169 fF | 91 wiring capacitors, 98.9 fF from TOP to ground | 164 fF |
-| row on the block alone | comparator_core_loop, CORELOOP | cdac_weights, CDACW | bootstrap_ron_drawn, SWRON |
+| LVS | match, 83 devices, 21 ports | match, 1156 devices, 13 ports | match, 19 devices, 6 ports |
+| extracted wiring capacitance | 1169 fF | 1288 fF, 98.9 fF of it from TOP to VSS | 164 fF |
+| row on the block alone | comparator_core_loop: 75.9 deg at slow (at least 60) | cdac_weights: 0.102 LSB at fast (at most 0.25), alpha 0.98440 there | bootstrap_ron_drawn: 272 ohm at slow (at most 1000) |
 
 ![Comparator core layout](doc/comparator_core_layout.png)
 
@@ -97,38 +97,40 @@ the north edge, and the bit lines run on Metal4 under the columns to Metal3 buse
 
 ![Sampling switch layout](doc/bootstrap_switch_layout.png)
 
-The switch places its devices in one row with the boost capacitor beside the switch device, the NMOS devices on GATE in
-a ptap ring, XPASS and XCHARGE in an ntap ring tied to TOP, and VSS shields between its channel tracks. Its wiring
+The switch places its devices in one row with the boost capacitor beside the switch device, the NMOS devices on GATE
+in a ptap ring, XPASS and XCHARGE in an ntap ring tied to TOP, and VSS shields between its channel tracks. Its wiring
 still puts over 20 fF on BOTTOM and PASS, which sets the stress figure at slow (failure note 33).
 
-The specification's rows and the project's rows are listed below.
+The specification's rows and the project's rows are listed below. In the column From, all three extracted means
+that the bench holds the macro's sampling network and comparator with the core, both arrays and both switches as
+extracted; the offset bench holds the extracted core and switches with the plates' capacitance as ideal capacitors.
 
 | Row | Limit | Worst figure | At | From | Status |
 |---|---|---|---|---|---|
-| comparator_offset (mean and 3 sigma, 20 samples) | within ±1.0 mV | -0.75 to +0.73 mV | fast | extracted | met |
-| comparator_resolve | ≤ 41.7 ns | 7.45 ns | slow | extracted | met |
-| comparator_noise | ≤ 0.3 mV | 0.148 mV | fast | extracted | met |
-| comparator_loop | ≥ 60 deg | 72.8 deg | slow | extracted | met |
-| converter_inl_tt | ≤ 1.0 LSB | 0.464 LSB | tt | extracted | met |
-| converter_inl | ≤ 2.0 LSB | 0.464 LSB | tt (slow 0.393, fast 0.000) | extracted | met |
-| power | ≤ 300 uW | 156.4 uW (analog 98.3, logic 58.1) | tt | extracted, routed logic | met |
-| powerdown_current | ≤ 5 uA | 0.733 uA | fast | extracted | met |
-| bias_kick (project) | ≤ 2 mV | 1.86 mV | fast | extracted | met |
+| comparator_offset (mean and 3 sigma, 20 samples) | within ±1.0 mV | -0.88 to +0.76 mV | fast | extracted core and switch | met |
+| comparator_resolve | ≤ 41.7 ns | 5.91 ns | slow | extracted core | met |
+| comparator_noise | ≤ 0.3 mV | 0.152 mV | fast | extracted core | met |
+| comparator_loop | ≥ 60 deg | 75.8 deg | slow | extracted core | met |
+| converter_inl_tt | ≤ 1.0 LSB | 0.464 LSB | tt | all three extracted | met |
+| converter_inl | ≤ 2.0 LSB | 0.583 LSB | slow (tt 0.464, fast 0.571) | all three extracted | met |
+| power | ≤ 300 uW | 161.5 uW (analog 103.4, logic 58.1) | tt | all three extracted, routed logic | met |
+| powerdown_current | ≤ 5 uA | 0.745 uA | fast | all three extracted | met |
+| bias_kick (project) | ≤ 2 mV | 1.54 mV | fast | extracted core | met |
 | bias_wake (project) | ≤ 300 ns | 199 ns | slow | schematic | met |
 | bias_powerdown (project) | ≤ 2 uA | 0.095 uA | fast | schematic | met |
-| bootstrap_ron (project) | ≤ 1000 ohm | 236 ohm | slow | schematic | met |
-| bootstrap_stress (project) | ≥ 0 mV | -38.2 mV | slow | schematic | open |
-| dac_driver_tau (project) | ≤ 2 ns | 0.906 ns | slow | schematic | met |
-| phase_gen_order (project) | ≥ 1 ns | 1.73 ns | fast | schematic | met |
+| bootstrap_ron (project) | ≤ 1000 ohm | 410 ohm | slow | extracted switch | met |
+| bootstrap_stress (project) | ≥ 0 mV | -50.3 mV | slow | extracted switch | open |
+| dac_driver_tau (project) | ≤ 2 ns | 1.05 ns | slow | extracted array and switch | met |
+| phase_gen_order (project) | ≥ 1 ns | 1.58 ns | fast | schematic | met |
 | phase_gen_eq_width (project) | ≥ 3 ns | 5.17 ns | fast | schematic | met |
 | phase_gen_eq_latch_gap (project) | ≥ 0.3 ns | 0.88 ns | fast | schematic | met |
 | phase_gen_reset_hold (project) | ≥ 2 ns | 3.85 ns | fast | schematic | met |
 | phase_gen_reset_latch_gap (project) | ≥ 5 ns | 12.2 ns | slow | schematic | met |
 | phase_gen_pd_toggles (project) | 0 | 0 | all | schematic | met |
-| tester_decisions (project) | 0 | 0 wrong of 40 bit cycles | all | extracted | met |
-| model_sndr (5 samples) | ≥ 56 dB | 61.00 dB | fast | model, extracted parameters | met |
-| model_sfdr (5 samples, stretch) | ≥ 68 dB | 80.17 dB | tt | model, extracted parameters | met |
-| model_agreement | ≤ 1 LSB | 0 LSB | tt | model and extracted | met |
+| tester_decisions (project) | 0 | 0 wrong of 40 bit cycles | all | all three extracted | met |
+| model_sndr (5 samples) | ≥ 56 dB | 60.96 dB | fast | model, parameters from all three extracted | met |
+| model_sfdr (5 samples, stretch) | ≥ 68 dB | 79.42 dB | fast | model, parameters from all three extracted | met |
+| model_agreement | ≤ 1 LSB | 0 LSB | tt | model and transistors, all three extracted | met |
 | logic_failures | 0 | 0 | tt | RTL in Icarus | met |
 | logic_checks | ≥ 100 | 105593 | tt | RTL in Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | tt | RTL in Icarus | met |
@@ -137,70 +139,86 @@ The specification's rows and the project's rows are listed below.
 | flow_violations | 0 | 0 | | routed | met |
 | flow_derate | ≥ 5% | 5% | | routed | met |
 
-The offset bench samples through the macro's own bootstrapped switches and runs the three histories of real
-conversions. Its figures on the drawn core are given below, from 20 samples a corner, every one of which gave a
-value. Two changes closed the slow corner (failure note 25): the preamplifier runs at twice the current into loads
-of about half the resistance, and a new phase, GRST, holds the gain-stage reset for one more RC delay after the
-equalizer opens, so that the gain stage integrates only the tail of the preamplifier's return to its stored offset. The
-time step of every deck that simulates phase_gen with the comparator is capped at 0.25 ns, which removed the stopped
-runs (failure note 26). The history drift at fast, 0.112 mV, stays above the architecture's budget of 0.1 mV
-(signoff/pending).
+The offset bench samples through the macro's own bootstrapped switches, extracted, into the extracted core, and runs
+the three histories of real conversions. Its figures are given below, from 20 samples a corner. Every one of the 60
+samples gave a value. Two changes closed the slow corner (failure note 25): the preamplifier runs at twice the current
+into loads of about half the resistance, and a new phase, GRST, holds the gain-stage reset for one more RC delay after
+the equalizer opens, so that the gain stage integrates only the tail of the preamplifier's return to its stored
+offset. The deck caps its time step at 0.15 ns and runs on the trapezoidal rule (failure notes 26, 32 and 38). The
+history drift at fast, 0.190 mV, stays above the architecture's budget of 0.1 mV (signoff/pending); it was 0.112 mV
+with the schematic switch.
 
 | Corner | 3-sigma band | Samples | Largest sampling error | Largest history drift |
 |---|---|---|---|---|
-| tt | -0.56 to +0.51 mV | -0.28 to +0.24 mV | 0.051 mV | 0.076 mV |
-| slow | -0.67 to +0.60 mV | -0.32 to +0.32 mV | 0.035 mV | 0.091 mV |
-| fast | -0.75 to +0.73 mV | -0.35 to +0.37 mV | 0.038 mV | 0.112 mV |
+| tt | -0.40 to +0.37 mV | -0.29 to +0.18 mV | 0.057 mV | 0.023 mV |
+| slow | -0.52 to +0.51 mV | -0.35 to +0.24 mV | 0.028 mV | 0.014 mV |
+| fast | -0.88 to +0.76 mV | -0.42 to +0.38 mV | 0.044 mV | 0.190 mV |
+
+The bench prints the plates' differential 5 ns before each of the ten latch edges of its first frame, where the bottom
+plates set a residue that halves from 780 mV and is zero at the tenth edge. What the plates hold before the tenth edge
+is the sampling error and what the nine latch edges before it left on the plates: over the 20 samples of each corner
+it is -0.05 to +0.04 mV at tt, -0.02 to +0.02 mV at slow and -0.10 to 0.00 mV at fast, where the review had found each
+latch edge of the earlier drawing leaving 0.61 to 0.66 mV on the plates (R16).
 
 The converter converts the eight inputs below at every corner. Its figure is the largest distance of an integer code
-from the codes' best-fit line, so it holds up to half an LSB of quantization besides the converter's own error. INL and
-DNL proper come from the transition search on the model. The offset is taken against the code centre 511.5, because
-the codes round down. Most of the gain error of 2.1 % to 2.5 % is the array's gain alpha, 0.980 at tt in the model
-bench's run of the whole sampling network with the drawn array, its wiring and the estimated route between cells.
+from the codes' best-fit line, so it holds up to half an LSB of quantization besides the converter's own error. INL
+and DNL proper come from the transition search on the model. The offset is taken against the code centre 511.5,
+because the codes round down. Most of the gain error of 2.1 % to 2.5 % is the array's gain alpha, 0.9775 at tt in the
+model bench's run of the whole sampling network with the drawn array, its wiring and the estimated route between
+cells.
 
 | Input (V) | Code at tt | Code at slow | Code at fast |
 |---|---|---|---|
 | -0.7600 | 14 | 15 | 13 |
 | -0.5429 | 156 | 156 | 155 |
-| -0.3258 | 298 | 298 | 298 |
+| -0.3258 | 298 | 298 | 297 |
 | -0.1087 | 440 | 440 | 440 |
 | 0.1084 | 582 | 582 | 583 |
 | 0.3255 | 725 | 724 | 725 |
 | 0.5426 | 867 | 866 | 867 |
 | 0.7597 | 1009 | 1008 | 1010 |
-| offset, gain error | -0.03 LSB, 2.33% | -0.28 LSB, 2.14% | -0.03 LSB, 2.50% |
-| integer codes from the best-fit line | 0.464 LSB | 0.583 LSB | 0.417 LSB |
+| offset, gain error | -0.03 LSB, 2.33% | -0.28 LSB, 2.14% | -0.15 LSB, 2.53% |
+| integer codes from the best-fit line | 0.464 LSB | 0.583 LSB | 0.571 LSB |
 
 The real-number model in model/ runs the SAR logic's own RTL in Icarus. Its parameters come from block simulations
-at the run's corner and mismatch sample: each array's bit weights and gain alpha from an .ac run of the cdac with its
-routing estimates (alpha 0.98676 at tt, 0.98785 at slow, 0.98544 at fast, largest DNL 0.10 to 0.15 LSB), the
-comparator's threshold from a search of shortened offset frames that stops at 0.1 mV (-0.18 to +0.25 mV), and its
-input-referred noise from .noise (83 to 149 uV). On a -0.5 dBFS coherent sine of 4096 samples the model gives an SNDR
-of 61.00 to 61.37 dB and an SFDR of 80.17 to 83.35 dB, and on the eight converter inputs at tt it gives exactly the
-transistors' codes.
+at the run's corner and mismatch sample: each array's bit weights and gain alpha from an .ac run of the whole sampling
+network (extracted arrays and switches, the comparator's isolation-switch terminal and the estimated route), with
+alpha 0.97754 at tt, 0.97930 at slow and 0.97543 at fast, bit-weight errors of -0.04 to -0.13 LSB of the
+differential DAC and a largest DNL of 0.16 to 0.39 LSB; the comparator's threshold from a search of shortened offset
+frames that stops at 0.1 mV (-0.26 to +0.19 mV); its input-referred noise from .noise (60 to 79 uV at the decision,
+with the stored parts of 49 to 130 uV drawn once a conversion). On a -0.5 dBFS coherent sine of 4096 samples, five
+samples a corner, the model gives an SNDR of 60.96 to 61.48 dB and an SFDR of 79.42 to 84.78 dB.
 
-Tester mode was run on transistors at every corner. The macro first converts +0.4 V and -0.4 V (codes 771 and 252
-at tt, slow and fast), and a second run holds each code and the code above it in tester mode. CMP_OUT gave the right
-sign in all 40 bit cycles at each corner, high on the converted code and low on the next. A fifth frame holds
-+0.4 V against code 253, at the edge of the tester range, where the top plates reach 0.951 V and 0.063 V at tt. The
-largest voltage across two terminals of a sampling-switch device in that frame is 1.223 V at tt, 1.151 V at slow and
-1.344 V at fast, 22.8, 71.3 and 24.1 mV above VDD, from the same edge overshoots of the phase drivers that keep
-bootstrap_stress open (failure note 19).
+model_agreement converts eight inputs at tt on transistors and in the model, each placed 0.39 mV from a transition of
+the noiseless model. The transistors' codes were 14, 155, 298, 440, 583, 724, 867 and 1008, and the model gave the
+same codes with and without noise. The model agreed on all eight for model offsets from -0.318 mV to +0.382 mV and
+for gain changes from -0.050 % to +0.050 %, beside its own offset of +0.032 mV.
 
-The planted faults are listed below. Each is a patch in tests/faults/ that signoff applies to a copy of the project.
+Tester mode was run on transistors at every corner. The macro first converts +0.4 V and -0.4 V (codes 773 and 249 at
+tt, 773 and 250 at slow, 774 and 249 at fast), and a second run holds each code and the code above it in tester mode.
+CMP_OUT gave the right sign in all 40 bit cycles at each corner, high on the converted code and low on the next. A
+fifth frame holds +0.4 V against the code 1024 minus the converted code (251 at tt and slow, 250 at fast), at the edge
+of the tester range, where the top plates reach 0.950 V and 0.061 V at tt. The largest voltage across two terminals
+of a sampling-switch device in that frame is 1.207 V at tt, 1.096 V at slow and 1.327 V at fast, 6.6, 16.0 and 7.2 mV
+above VDD, from the edge kicks inside the switch that keep bootstrap_stress open (failure note 33).
+
+The planted faults are listed below. Each is a patch in tests/faults/ that signoff applies to a copy of the project,
+and each was caught in the run named above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.91 mV at fast |
-| gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC (M1.b) |
+| short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.932 mV at fast |
+| gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC of the comparator core (Gat.b) |
 | bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25391 |
-| bit_lines_transposed | bit lines B8 and B7 of the N array transposed where the sampling network instantiates its cdac | model_sndr, 21.24 dB at tt (`signoff sim` of the patched copy) |
+| bit_lines_transposed | bit lines B8 and B7 of the N array transposed where the sampling network instantiates its cdac | model_sndr, 21.30 dB at slow |
+| cdac_unit_wrong_bit | one B4 unit's via to its bit line moved onto B3's line in the array's layout script | LVS of the array (B4 15 units, B3 9) |
 
 ## 3 Crossing corners
 
 Each block's shortest benches were run once more at the crossings that the specification's ranges allow beyond the
 three sign-off corners, by `make crossings` (signoff/adc.toml with the corners of mk/crossings.toml, drawn
-comparator core) at commit 6c2367b. The corners and the worst figure of each row are given below.
+comparator core) at commit 6c2367b, before the array and the switch were drawn, so the array and the switch in these
+runs are schematics. They have not been run again since. The corners and the worst figure of each row are given below.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -227,40 +245,43 @@ No block failed at these corners, so no crossing is kept as a row of its own.
 
 ## 4 Run time
 
-Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below, from the runs named
-in section 2 unless noted. The offset bench runs 20 samples a corner, and its figure is a sample's.
+Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below, from the run named in
+section 2. The offset bench runs 20 samples a corner, and its figure is a sample's.
 
 | Bench | Minutes at tt | at slow | at fast |
 |---|---|---|---|
-| comparator_offset, a sample (drawn core) | 5.2 | 5.2 | 4.9 |
-| comparator_offset, a sample (schematic) | 3.7 | | |
-| comparator_resolve (drawn core) | 0.6 | 0.8 | 0.7 |
-| comparator_noise, comparator_loop (drawn core) | below 0.1 | below 0.1 | below 0.1 |
-| converter (drawn core) | 25.6 | 21.5 | 24.4 |
-| power | 6.2 | | |
-| powerdown | 0.8 | 0.8 | 0.8 |
+| comparator_offset, a sample (extracted core and switch) | 4.9 | 5.0 | 5.2 |
+| comparator_offset, a sample (schematic, earlier run) | 3.7 | | |
+| comparator_resolve | 0.4 | 0.5 | 0.4 |
+| comparator_noise, comparator_loop | below 0.1 | below 0.1 | below 0.1 |
+| converter | 21.9 | 21.5 | 21.4 |
+| power | 6.9 | | |
+| powerdown | | | 0.5 |
 | bias | below 0.1 | below 0.1 | below 0.1 |
-| bootstrap_switch | 0.2 | 0.2 | 0.2 |
-| phase_gen | 0.6 | 0.6 | 0.5 |
+| bootstrap_switch (ron and stress, phase_gen driving) | 4.5 | 4.4 | 4.6 |
+| phase_gen | 0.4 | 0.5 | 0.5 |
 | dac_driver | below 0.1 | below 0.1 | below 0.1 |
-| tester, two runs | 10.9 | 10.5 | 10.8 |
-| model, a sample | 1.2 to 2.0 | 1.3 to 2.0 | 1.5 to 1.6 |
-| model_agreement (converter deck and model) | 24.0 | | |
+| tester, two runs | 12.0 | 11.5 | 11.6 |
+| model, a sample (block runs and Icarus) | 1.5 to 2.4 | 1.5 to 2.4 | 1.3 to 1.7 |
+| model_agreement (block runs, converter deck and model) | 23.4 | | |
 | logic bench and reset test | below 0.1 | | |
 | flow bench (reads the routed result) | below 0.1 | | |
+| cdac_weights, comparator_core_loop, bootstrap_ron_drawn (block configurations) | below 0.1 | below 0.1 | below 0.1 |
 
-These are wall-clock minutes of single-threaded runs, read from the run folders (deck written to log closed) while up
-to eight runs shared the 8 cores, so they slightly overstate the CPU time; the schematic offset sample was timed alone
-(two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets (1.5 CPU minutes
-an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending; the 0.25 ns step cap of
-failure note 26 added about a fifth to each. The clean-clone `.ci/run` of commit 3df86fb took 80.8 minutes (`make
-test` in 4847 s on 8 cores), above the aim of 30 and inside the 120 at which CI is cut. Of that, the specification's
-rows took 67 minutes and the planted faults 12.5 (the DAC fault reruns the model bench's 15 samples). The offset
-samples alone take roughly 280 CPU minutes (60 samples of 4.3 to 5), about 35 minutes of the 8 cores, and signoff
-starts the three converter corners and model_agreement, 22 to 26 minutes each, only after them. The commit before the
-model, the tester and the flow, b98ad17, took 59.5 minutes, and a second clean-clone run of 148ade0, which changed
-only documents, PNGs and signoff/pending, took 79.4 minutes (`make test` in 4764 s) with the same figures. Listing the
-converter bench first in signoff/adc.toml did not change the order, so the list is as it was.
+The figures of the decks are wall-clock minutes of single-threaded runs, read from the run folders (deck written to
+log closed) while up to eight runs shared the 8 cores, so they slightly overstate the CPU time; the model's and
+model_agreement's are the CPU seconds that their scripts print. The schematic offset sample was timed alone in an
+earlier run (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets
+(1.5 CPU minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending.
+
+The clean-clone `.ci/run` of commit eba4f43 took 83.4 minutes on 8 cores (`make test` in 5002 s) and 510 CPU
+minutes, the user and system time of the whole run; the limit is 90 minutes on 8 cores, and CI is cut at 120. Of the
+wall time, the specification's rows of signoff/adc.toml took 66 minutes, its planted faults 15.5, the three
+block configurations under a minute together, and `make` with the logic's flow about a minute. The offset samples
+alone take about 300 CPU minutes (60 samples of about 5), 38 minutes of the 8 cores, and signoff starts the three
+converter corners, model_agreement and power first, beside them. The clean-clone CI of commit 5ddf749 took 83.1
+minutes (`make test` in 4984 s) and 524 CPU minutes. That of commit 0096cb7 gave every figure of eba4f43 and ended
+FAIL only because comparator_offset, met there, still stood in signoff/pending (failure note 38).
 
 ## 5 Checks not made here
 
@@ -269,10 +290,11 @@ to be measured by a script of the project's own as well. The sign-off DRC runs t
 rule set, which checks both, and the project writes no check that signoff makes, so no such script exists. The
 noise figures are .noise estimates, because ngspice has no periodic noise analysis.
 
-Every part of the specification is built. What is not met stands in signoff/pending with its reason: the project row
-bootstrap_stress, the architecture's CPU budgets of the offset sample and the converter, and the offset history drift
-at fast. The power of the logic counts no glitches, because its switching activity comes from a zero-delay Icarus run,
-and the model has no settling, tracking bandwidth or comparator memory.
+Every part of the specification is built. What is not met stands in signoff/pending with its reason: the
+project row bootstrap_stress, the architecture's CPU budgets of the offset sample and the converter, and the offset
+history drift at fast.
+The power of the logic counts no glitches, because its switching activity comes from a zero-delay Icarus run, and
+the model has no settling, tracking bandwidth or comparator memory.
 
 ## 6 Building and testing
 

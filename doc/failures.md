@@ -524,21 +524,21 @@ not a proof that no run stops, so the CI's converter runs decide whether model_a
 
 ## 38 An offset sample stopped at fast, and the offset deck on the trapezoidal rule
 
-The clean-clone CI of commit 5ddf749 (83.1 minutes, SIGNOFF OPEN) ran model_agreement through on the trapezoidal
-rule of note 37 with 0 LSB, so that row left signoff/pending. In the same run comparator_offset fast sample 5 stopped
-at 922.14 ns on a time step too small, "trouble with node ibias", half a nanosecond into the clock edge that steps the
-bottom plates to the test value in the first frame, so 59 of 60 samples gave a value and the row was void. This is
-the fourth attempt on the stop of note 26, after the step caps of notes 26 and 32. `signoff sim signoff/adc.toml
-comparator_offset --corner fast --samples 5` was run twice on commit 5ddf749 with the print of the plates before
-each latch edge added: once as it stands, where sample 5 stopped at the same instant, and once on a copy whose offset
-deck sets method=trap, where all five ran through. On samples 1 to 4 the two rules gave thresholds within 2 uV of
-each other (-0.2167 and -0.2149 mV, -0.3733 and -0.3720, -0.1349 and -0.1342, -0.4151 and -0.4148) and history
+The clean-clone CI of commit 5ddf749 (83.1 minutes, SIGNOFF OPEN) ran model_agreement through on the trapezoidal rule
+of note 37 with 0 LSB, so that row left signoff/pending. In the same run comparator_offset fast sample 5 stopped at
+922.14 ns on a time step too small, "trouble with node ibias", half a nanosecond into the clock edge that steps the
+bottom plates to the test value in the first frame, so 59 of 60 samples gave a value and the row was void. This is the
+fourth attempt on the stop of note 26, after the step caps of notes 26 and 32. `signoff sim signoff/adc.toml
+comparator_offset --corner fast --samples 5` was run twice on the working tree of commit 5ddf749 with the print of the
+plates before each latch edge added: once as it stands, where sample 5 stopped at the same instant, and once on a copy
+whose offset deck sets method=trap, where all five ran through. On samples 1 to 4 the two rules gave thresholds within
+2 uV of each other (-0.2167 and -0.2149 mV, -0.3733 and -0.3720, -0.1349 and -0.1342, -0.4151 and -0.4148) and history
 drifts within 0.2 uV, in the same CPU time (5.6 to 6.4 minutes a sample, five at once). Sample 5 gave +0.2571 mV.
 benches/comparator_offset.sp now sets method=trap and keeps the 0.15 ns cap. In the clean-clone CI of commit 0096cb7
-all 60 samples ran through and the row was met at every corner (3-sigma bands -0.40 to +0.37 mV at tt, -0.52 to
-+0.51 mV at slow, -0.88 to +0.76 mV at fast); that run ended FAIL only because comparator_offset still stood in
-signoff/pending, and signoff fails a pending row under which nothing fails. The row was removed, and the CI was run
-again on the commit that removes it.
+all 60 samples ran through and the row was met at every corner (3-sigma bands -0.40 to +0.37 mV at tt, -0.52 to +0.51
+mV at slow, -0.88 to +0.76 mV at fast); that run ended FAIL only because comparator_offset still stood in
+signoff/pending, and signoff fails a pending row under which nothing fails. The row was removed, and the clean-clone
+CI of that commit, eba4f43, passed in 83.4 minutes with bootstrap_stress the only row that failed, as pending.
 
-The history drift of the fast samples in that CI, with the drawn array and switch in the bench, is 0.168 to 0.190 mV,
-against 0.112 mV at most before they were drawn; offset_drift_budget stays pending with the new figure.
+The history drift of the fast samples in that CI, with the drawn switch in the bench, is 0.168 to 0.190 mV, against
+0.112 mV at most with the schematic switch; offset_drift_budget stays pending with the new figure.
