@@ -127,7 +127,7 @@ CDEC     dec    0  5f
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(xdut.yp) v(xdut.yn) v(iso) v(latch) v(dec) v(vdd)
+save v(topp) v(topn) v(bpd) v(bnd) v(xdut.yp) v(xdut.yn) v(iso) v(latch) v(dec) v(vdd)
 
 * frame ends: estimates stop just after the tenth latch edge, decisions
 * are read before clock 12 as the logic reads them
@@ -174,9 +174,10 @@ meas tran dp1   find dp at=tlat
 let sample_error_mv = 1e3*dsamp
 echo "sample_error_mv = $&sample_error_mv"
 * plates' differential 5 ns before each of the ten latch edges, beside the
-* residue that the bottom plates set (all high, zero at the tenth): what is
-* left at the tenth is the sampling error and the kicks of the nine latch
-* edges before it (R16)
+* residue that the bottom-plate sources set then (all high, zero at the
+* tenth): what is left at the tenth is the sampling error and the kicks of
+* the nine latch edges before it (R16)
+let db = v(bpd) - v(bnd)
 let k = 1
 while k le 10
   set kk = "$&k"
@@ -184,11 +185,9 @@ while k le 10
   let tpre = tle - 5n
   set tpre = "$&tpre"
   meas tran dpre find dp at=$tpre
+  meas tran dbot find db at=$tpre
   let dpre_mv = 1e3*dpre
-  let dbot_mv = 780/2^(k-1)
-  if k eq 10
-    let dbot_mv = 0
-  end
+  let dbot_mv = 1e3*dbot
   echo "# latch edge $kk: plates $&dpre_mv mV 5 ns before it, bottom-plate residue $&dbot_mv mV"
   let k = k + 1
 end
