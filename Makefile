@@ -9,7 +9,7 @@ KLAYOUT       ?= klayout
 KIT_KLAYOUT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all circuits layout plots convert crossings test unit signoff clean
+.PHONY: all circuits layout plots convert crossings midscale test unit signoff clean
 
 all: circuits logic model layout flow
 
@@ -76,6 +76,11 @@ CROSSING_BENCHES := comparator_loop comparator_resolve comparator_noise phase_ge
 crossings: all
 	$(SIGNOFF) sim mk/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --out build/signoff/crossings
+
+# width of code 512 from back-to-back conversions at typical, by a search of
+# three rounds that narrows each threshold to 0.04 LSB
+midscale: circuits logic layout
+	$(PYTHON) scripts/midscale_carry.py --out build/midscale
 
 # ============================================================================
 # Tests

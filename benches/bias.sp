@@ -14,6 +14,9 @@
 .param vtail   = 0.35
 .param vload   = 0.6
 
+* pad, ESD and wiring of the IBIAS pin
+.param cpad    = 1p
+
 * ============================================================================
 * Sources
 * ============================================================================
@@ -31,7 +34,7 @@ VIBIAS    isrc     ibias    0
 * Pad, ESD and wiring of the IBIAS pin, about 1 pF on a real pin. (ngspice's
 * reports of trouble on this node named only the first node of the list
 * that no source fixes; the stops had another cause, failure note 26.)
-CPAD      ibias    0        1p
+CPAD      ibias    0        {cpad}
 
 VPD       pd_src   0        PWL(0 {vdd} {release} {vdd} {release+edge} 0 {again} 0 {again+edge} {vdd})
 RPD       pd_src   pd       200

@@ -91,9 +91,10 @@ VTEST    tlow   0  0
 * DUT
 * ============================================================================
 
-XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
+XADC     vinp vinn vcm refp refn ibias clk rst_n pd start
++        tlow tlow tlow tlow tlow tlow
 +        tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
-+        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
++        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out ready
 +        vdd vss dvdd dvss sar_adc
 
 * output loads
@@ -128,6 +129,7 @@ CCMP     cmp_out 0 10f
 .control
 set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
++    v(pd) v(start) v(ready) v(xadc.sample)
 * The largest step is 0.25 ns: a step of about 1 ns that starts just before
 * a logic edge can throw Newton's iterate to thousands of volts, where the
 * kit's PSP model returns NaN and the run stops (failure note 26).
@@ -162,6 +164,31 @@ while k < 8
   echo "input $&vin V: code $&code"
   let k = k + 1
 end
+
+* wake of each slot, READY after PD's fall and SAMPLE after START
+let ready_worst = 0
+let sample_worst = 0
+let k = 0
+while k < 8
+  let n = k + 1
+  meas tran tpdfall when v(pd)=$&vh fall=$&n
+  meas tran tready when v(ready)=$&vh rise=$&n
+  meas tran tstart when v(start)=$&vh rise=$&n
+  meas tran tsample when v(xadc.sample)=$&vh rise=1 td=$&tstart
+  let ready_ns = 1e9*(tready - tpdfall)
+  let sample_ns = 1e9*(tsample - tstart)
+  let ready_sample_ns = 1e9*(tsample - tready)
+  echo "slot $&k: PD falls at $&tpdfall s, READY $&ready_ns ns later, SAMPLE $&ready_sample_ns ns after READY and $&sample_ns ns after START"
+  if ready_ns > ready_worst
+    let ready_worst = ready_ns
+  end
+  if sample_ns > sample_worst
+    let sample_worst = sample_ns
+  end
+  let k = k + 1
+end
+echo "ready_after_pd_ns = $&ready_worst"
+echo "start_sample_ns = $&sample_worst"
 .endc
 
 .end

@@ -51,7 +51,7 @@ XSWITCH   vcm top en en_b vdd 0 bootstrap_switch
 * Control
 * ============================================================================
 
-.save v(b9) v(b0) v(top) v(refp)
+.save v(b9) v(b0) v(top) v(refp) v(refp_src)
 
 .csparam msb_on  = {msb_on}
 .csparam msb_off = {msb_off}
@@ -107,6 +107,15 @@ echo "tau_msb_fall_ns = $&tau_msb_fall_ns"
 echo "tau_lsb_rise_ns = $&tau_lsb_rise_ns"
 echo "tau_lsb_fall_ns = $&tau_lsb_fall_ns"
 echo "msb_step_mv = $&msb_step_mv"
+
+* REFP's current and charge for bit 9's bottom plates rising
+let irefp = (v(refp_src) - v(refp)) / 50
+meas tran refp_peak max irefp from=$&msb_on to=$&msb_off
+meas tran refp_charge integ irefp from=$&msb_on to=$&msb_off
+let refp_peak_ma = 1e3 * refp_peak
+let msb_charge_pc = 1e12 * refp_charge
+echo "refp_peak_ma = $&refp_peak_ma"
+echo "msb_charge_pc = $&msb_charge_pc"
 .endc
 
 .end

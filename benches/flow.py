@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# flow.py   slack, violations and derate of the routed logic
+# flow.py   slack, violations, derate and power of the routed logic
 # ----------------------------------------------------------------------------
 """Times the routed SAR logic that `make` leaves in build/flow/sar_logic.
 
 OpenROAD reads the final database and its extracted parasitics with the slow
 and fast libraries and the committed constraints, and runs the router's DRC
 and the antenna check on it (benches/flow.tcl). The worst slack of each kind
-over both corners, the violation count and the smaller of the late and early
-derates are printed. The derates come from float arrival times, so they are
-given to 0.01 %.
+over both corners, the clock gate's enable included, the violation count and
+the smaller of the late and early derates are printed. The derates come from
+float arrival times, so they are given to 0.01 %. The slower PD to PDA delay
+of the two corners and the totals of the flow's power reports at typical, at
+1 MS/s and in SLEEP, are printed as well.
 """
 
 import math
@@ -22,6 +24,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RESULTS = os.path.join(ROOT, "build", "flow", "sar_logic", "results", "ihp-sg13g2", "sar_logic", "base")
 SDC = os.path.join(ROOT, "flow", "sar_logic", "constraint.sdc")
 SCRIPT = os.path.join(ROOT, "benches", "flow.tcl")
+ACTIVE_REPORT = os.path.join(ROOT, "build", "flow", "sar_logic", "power.rpt")
+SLEEP_REPORT = os.path.join(ROOT, "build", "flow", "sar_logic", "sleep_power.rpt")
 CORNERS = ("slow", "fast")
 LINE = re.compile(r"^flow: (\w+)(?: (\w+))? (\S+)$")
 
@@ -53,11 +57,46 @@ def read_timer(text):
 
     expected = [("unrouted", None), ("antenna_nets", None)]
     for corner in CORNERS:
-        expected += [(name, corner) for name in ("setup", "hold", "derate_late", "derate_early")]
+        expected += [(name, corner) for name in ("setup", "hold", "derate_late", "derate_early",
+                                                 "gate_setup", "gate_hold", "pd_to_pda")]
     missing = [" ".join(filter(None, key)) for key in expected if key not in values]
     if missing:
         raise FlowError("missing " + ", ".join(missing))
     return values
+
+
+def read_power(text):
+    """Total power in uW from an OpenSTA power report, which is in watts."""
+    unit_seen = False
+    for line in text.splitlines():
+        fields = line.split()
+        if "(Watts)" in fields:
+            unit_seen = True
+        if not fields or fields[0] != "Total":
+            continue
+        if not unit_seen:
+            raise FlowError("the power report gives no unit ahead of its Total line")
+        try:
+            internal, switching, leakage, total = (float(field) for field in fields[1:5])
+        except ValueError:
+            raise FlowError(f"unparsed Total line {line!r}") from None
+        parts = internal + switching + leakage
+        if not all(math.isfinite(value) for value in (parts, total)) or total <= 0.0:
+            raise FlowError(f"Total line out of range: {line!r}")
+        if abs(parts - total) > 0.01 * total:
+            raise FlowError(f"Total line does not add up: {line!r}")
+        return 1e6 * total
+    raise FlowError("no Total line in the power report")
+
+
+def report_power(path):
+    if not os.path.exists(path):
+        raise FlowError(f"no {os.path.relpath(path, ROOT)}, run make first")
+    with open(path) as handle:
+        try:
+            return read_power(handle.read())
+        except FlowError as error:
+            raise FlowError(f"{os.path.relpath(path, ROOT)}: {error}") from None
 
 
 def count_drc(text):
@@ -74,10 +113,13 @@ def figures(values, drc_count):
         derates.append(100.0 * (values[("derate_late", corner)] - 1.0))
         derates.append(100.0 * (1.0 - values[("derate_early", corner)]))
     return {
-        "setup_slack_ns": min(values[("setup", corner)] for corner in CORNERS),
-        "hold_slack_ns": min(values[("hold", corner)] for corner in CORNERS),
+        "setup_slack_ns": min(values[(name, corner)] for name in ("setup", "gate_setup")
+                              for corner in CORNERS),
+        "hold_slack_ns": min(values[(name, corner)] for name in ("hold", "gate_hold")
+                             for corner in CORNERS),
         "violations": int(values[("unrouted", None)] + values[("antenna_nets", None)]) + drc_count,
         "derate_pct": min(derates),
+        "pd_to_pda_ns": max(values[("pd_to_pda", corner)] for corner in CORNERS),
     }
 
 
@@ -107,17 +149,24 @@ def main():
     try:
         values, drc_count = run_timer(workdir)
         result = figures(values, drc_count)
+        active = report_power(ACTIVE_REPORT)
+        sleep = report_power(SLEEP_REPORT)
     except (OSError, FlowError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     for corner in CORNERS:
-        print(f"# {corner}: setup {values[('setup', corner)]:.3f} ns, hold {values[('hold', corner)]:.3f} ns")
+        print(f"# {corner}: setup {values[('setup', corner)]:.3f} ns, hold {values[('hold', corner)]:.3f} ns, "
+              f"clock gate setup {values[('gate_setup', corner)]:.3f} ns, "
+              f"hold {values[('gate_hold', corner)]:.3f} ns, PD to PDA {values[('pd_to_pda', corner)]:.3f} ns")
     print(f"# routing DRC {drc_count}, antenna nets {int(values[('antenna_nets', None)])}, "
           f"unrouted {int(values[('unrouted', None)])}")
     print(f"setup_slack_ns = {result['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.3f}")
     print(f"violations = {result['violations']}")
     print(f"derate_pct = {result['derate_pct']:.2f}")
+    print(f"pd_to_pda_ns = {result['pd_to_pda_ns']:.3f}")
+    print(f"active_power_uw = {active:.2f}")
+    print(f"sleep_power_uw = {sleep:.3f}")
     return 0
 
 

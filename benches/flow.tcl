@@ -50,6 +50,35 @@ foreach corner $corners {
 }
 
 # ============================================================================
+# Clock gate and PD
+# ============================================================================
+
+# The gate's enable is timed against its latch, and PD reaches PDA through
+# gates alone. Both are asked for by name, so that a lost check fails. The
+# next search frees the paths of the last one, so each is read at once.
+proc only_path {corner delay property args} {
+    set paths [find_timing_paths -scenes $corner -path_delay $delay {*}$args \
+                 -group_path_count 1 -sort_by_slack]
+    if {[llength $paths] == 0} {
+        error "no $delay path $args at $corner"
+    }
+    set path [lindex $paths 0]
+    if {$property eq "arrival"} {
+        return [get_property [lindex [get_property $path points] end] arrival]
+    }
+    return [get_property $path $property]
+}
+
+set gate_enable [get_pins clock_gate/GATE]
+
+foreach corner $corners {
+    puts "flow: gate_setup $corner [only_path $corner max slack -to $gate_enable]"
+    puts "flow: gate_hold $corner [only_path $corner min slack -to $gate_enable]"
+    puts "flow: pd_to_pda $corner [only_path $corner max arrival \
+                                     -from [get_ports PD] -to [get_ports PDA]]"
+}
+
+# ============================================================================
 # Derate
 # ============================================================================
 

@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # logic.py   SAR logic testbench and reset test in Icarus
 # ----------------------------------------------------------------------------
-"""Builds and runs model/logic_tb.sv and model/reset_tb.sv from the sources.
+"""Builds and runs model/logic_tb.sv and model/reset_tb.sv from the sources
+and the kit's Verilog cells.
 
 Prints failures and checks of the self-checking testbench and reset_unknowns
 of the reset test. Both run the model with ideal parameters, in SIGNOFF_DIR or
@@ -16,6 +17,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import run_model  # noqa: E402
+
 SOURCES = [os.path.join(ROOT, "rtl", "sar_logic.sv"),
            os.path.join(ROOT, "model", "sar_adc_model.sv")]
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_ideal.params")
@@ -28,10 +33,10 @@ def simulate(top, workdir, names):
     image = os.path.join(workdir, f"{top}.vvp")
     log = os.path.join(workdir, f"{top}.log")
     build = subprocess.run([IVERILOG, "-g2012", "-s", top, "-o", image, *SOURCES,
-                            os.path.join(ROOT, "model", f"{top}.sv")],
+                            *run_model.kit_cells(), os.path.join(ROOT, "model", f"{top}.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
-        raise RuntimeError(f"iverilog failed on {top}:\n{build.stdout}{build.stderr}")
+        raise RuntimeError(f"iverilog failed on {top}:\n{run_model.compiler_messages(build)}")
 
     run = subprocess.run([VVP, "-n", image, f"+params={PARAMS}", "+seed=1"],
                          capture_output=True, text=True, cwd=workdir)
@@ -59,7 +64,7 @@ def main():
     try:
         bench = simulate("logic_tb", workdir, ["checks", "failures"])
         reset = simulate("reset_tb", workdir, ["reset_unknowns"])
-    except (OSError, RuntimeError) as error:
+    except (OSError, RuntimeError, run_model.ModelError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(f"failures = {bench['failures']}")

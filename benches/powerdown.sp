@@ -1,4 +1,4 @@
-* powerdown: analog supply, reference and bias-pin current while asleep
+* powerdown: supply currents in power-down, then the wake with START held
 
 * ============================================================================
 * Include
@@ -11,8 +11,9 @@
 * Parameters
 * ============================================================================
 
-.param tck    = 83.333n
-.param vcm    = 0.55
+.param tck      = 83.333n
+.param vcm      = 0.55
+.param trelease = {13*tck}
 
 * ============================================================================
 * Sources
@@ -49,14 +50,15 @@ VINN     vinns  0  {vcm-0.38}
 RINP     vinps  vinp 200
 RINN     vinns  vinn 200
 
-* clock running, reset released, PD high throughout
+* Clock running, reset released and PD high up to the release, where START
+* rises with PD's fall and is held, both at a falling clock edge.
 VCLK     clks   0  PULSE(0 {dvdd} {tck/2} 1n 1n {tck/2-1n} {tck})
 RCLK     clks   clk  50
 VRST     rsts   0  PWL(0 0 {tck} 0 {tck+1n} {dvdd})
 RRST     rsts   rst_n 200
-VPD      pds    0  {dvdd}
+VPD      pds    0  PWL(0 {dvdd} {trelease} {dvdd} {trelease+1n} 0)
 RPD      pds    pd   200
-VSTART   starts 0  0
+VSTART   starts 0  PWL(0 0 {trelease} 0 {trelease+1n} {dvdd})
 RSTART   starts start 200
 VTEST    tlow   0  0
 
@@ -64,9 +66,10 @@ VTEST    tlow   0  0
 * DUT
 * ============================================================================
 
-XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
+XADC     vinp vinn vcm refp refn ibias clk rst_n pd start
++        tlow tlow tlow tlow tlow tlow
 +        tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
-+        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
++        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out ready
 +        vdda vss dvdd dvss sar_adc
 
 * The d_cosim bridges make XSPICE force trtol=1, which stalls the steps at
@@ -74,8 +77,9 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 * does not converge with the logic held in reset, so the run starts from
 * zero (uic) and settles while reset is held in the first clock. rshunt
 * gives each floating MIM node of the array a path to ground for the
-* matrix.
-.option xtrtol=7 rshunt=1e12
+* matrix. The wake and the first frame run on the trapezoidal rule of the
+* converter bench (failure note 37).
+.option xtrtol=7 rshunt=1e12 method=trap
 
 * ============================================================================
 * Control
@@ -83,16 +87,21 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start tlow
 
 .control
 set num_threads=1
-save i(vdda) i(vrefp) i(vibias)
+save i(vdda) i(vrefp) i(vibias) i(vdvdd) v(dvdd) v(pd) v(ready) v(xadc.sample)
 * The largest step is 0.25 ns: a step of about 1 ns that starts just before
 * a logic edge can throw Newton's iterate to thousands of volts, where the
 * kit's PSP model returns NaN and the run stops (failure note 26).
-tran 0.25n 1u 0 0.25n uic
+tran 0.25n 2.2u 0 0.25n uic
+if vecmax(time) lt 2.19u
+  echo "transient stopped before its end"
+  quit 1
+end
 
-* last half microsecond, after the start-up edges
+* power-down, the last half microsecond before the release
 meas tran ivdd  avg i(vdda)   from=0.5u to=1u
 meas tran iref  avg i(vrefp)  from=0.5u to=1u
 meas tran ipin  avg i(vibias) from=0.5u to=1u
+meas tran idig  avg i(vdvdd)  from=0.5u to=1u
 let idd_ua = 1e6*(abs(ivdd) + abs(iref) + abs(ipin))
 let vdd_na = 1e9*abs(ivdd)
 let ref_na = 1e9*abs(iref)
@@ -101,6 +110,23 @@ echo "vdd_na = $&vdd_na"
 echo "ref_na = $&ref_na"
 echo "pin_na = $&pin_na"
 echo "idd_ua = $&idd_ua"
+
+* DVDD's current belongs to the logic's power-down current and is left out
+* of idd_ua. The logic core runs in Icarus and draws nothing here, so this
+* is the leakage of the kit's output drivers and DAC inverters alone.
+let idvdd_ua = 1e6*abs(idig)
+echo "idvdd_ua = $&idvdd_ua"
+
+* wake after the release, and the frame that the held START begins at READY
+meas tran vsup find v(dvdd) at=10n
+let vh = 0.5*vsup
+meas tran tpdfall when v(pd)=$&vh fall=1
+meas tran tready  when v(ready)=$&vh rise=1 td=$&tpdfall
+meas tran tsample when v(xadc.sample)=$&vh rise=1 td=$&tpdfall
+let ready_ns = 1e9*(tready - tpdfall)
+let ready_sample_ns = 1e9*(tsample - tready)
+echo "ready_ns = $&ready_ns"
+echo "ready_sample_ns = $&ready_sample_ns"
 .endc
 
 .end

@@ -11,11 +11,14 @@
 * Parameters
 * ============================================================================
 
-* clock, START at a falling edge, first frame at the next rising edge
+* Clock and START at a falling edge. The macro leaves reset asleep, so the
+* next rising edge wakes it, and the first frame starts twelve clocks after
+* that edge, at the edge after READY.
 .param tck    = 83.333n
 .param tframe = {12*tck}
-.param tgo    = {6*tck}
-.param tfirst = {tgo+tck/2}
+.param tgo    = {2*tck}
+.param twake  = {12*tck}
+.param tfirst = {tgo+tck/2+twake}
 
 * TEST_CODE and the input change in the middle of the frame before
 .param tcode  = {tck/2}
@@ -66,6 +69,7 @@ VPD      pds    0  0
 RPD      pds    pd   200
 VSTART   starts 0  PWL(0 0 {tgo} 0 {tgo+1n} {dvdd})
 RSTART   starts start 200
+VBURST   tlow   0  0
 
 * input of each frame, set in the hold phase of the frame before
 VINP     vinps  0  PWL(0 {vcm+vin(0)/2}
@@ -119,9 +123,10 @@ RTC0     tc0s   tc0  200
 * DUT
 * ============================================================================
 
-XADC     vinp vinn vcm refp refn ibias clk rst_n pd start ten
+XADC     vinp vinn vcm refp refn ibias clk rst_n pd start
++        tlow tlow tlow tlow tlow ten
 +        tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
-+        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out
++        d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cmp_out ready
 +        vdd vss dvdd dvss sar_adc
 
 * output loads
@@ -139,8 +144,9 @@ CDONE    done   0  10f
 CCMP     cmp_out 0 10f
 
 * as in the converter bench: XSPICE's trtol back to 7, a start from zero
-* with reset held, and a path to ground for each floating MIM node
-.option xtrtol=7 rshunt=1e12
+* with reset held, a path to ground for each floating MIM node, and the
+* trapezoidal rule in place of Gear (failure note 37)
+.option xtrtol=7 rshunt=1e12 method=trap
 
 * ============================================================================
 * Control
@@ -149,7 +155,7 @@ CCMP     cmp_out 0 10f
 .control
 set num_threads=1
 save v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dvdd)
-+    v(cmp_out) v(vdd) v(vinp) v(vinn) v(xadc.topp) v(xadc.topn)
++    v(cmp_out) v(vdd) v(vinp) v(vinn) v(xadc.topp) v(xadc.topn) v(xadc.sample)
 +    v(xadc.trk) v(xadc.trk_b)
 +    v(xadc.xsample.xswp.gate) v(xadc.xsample.xswp.top) v(xadc.xsample.xswp.bottom) v(xadc.xsample.xswp.pass)
 +    v(xadc.xsample.xswp.release) v(xadc.xsample.xswp.cascode) v(xadc.xsample.xswp.hold)
@@ -169,13 +175,19 @@ set tmax = 0.25n
 if $stage eq 1
   alterparam testen = 0
   reset
-  tran 0.25n 2.65u 0 $tmax uic
-  if vecmax(time) lt 2.64u
+  tran 0.25n 3.32u 0 $tmax uic
+  if vecmax(time) lt 3.31u
     echo "transient stopped before its end"
     quit 1
   end
   meas tran vsup find v(dvdd) at=10n
   let vh = 0.5*vsup
+  meas tran tdone when v(done)=$&vh rise=1
+  let done_clocks = tdone/83.333e-9
+  if abs(done_clocks - 26.5) > 0.5
+    echo "first DONE at $&done_clocks clocks, 26.5 expected"
+    quit 1
+  end
   let k = 0
   while k < 2
     let n = k + 1
@@ -223,18 +235,24 @@ alterparam code2 = $cneg
 alterparam code3 = $above_neg
 alterparam code4 = $edge
 reset
-tran 0.25n 5.6u 0 $tmax uic
-if vecmax(time) lt 5.59u
+tran 0.25n 6.27u 0 $tmax uic
+if vecmax(time) lt 6.26u
   echo "transient stopped before its end"
   quit 1
 end
 meas tran vsup find v(dvdd) at=10n
 let vh = 0.5*vsup
+meas tran tsample when v(xadc.sample)=$&vh rise=1
+let sample_clocks = tsample/83.333e-9
+if abs(sample_clocks - 14.5) > 0.5
+  echo "first SAMPLE at $&sample_clocks clocks, 14.5 expected"
+  quit 1
+end
 
 * CMP_OUT of each bit cycle, half a clock after the rising edge that takes it;
 * the converted code lies below the input and the next code above it
 let tck = 83.333e-9
-let first = 6.5*tck
+let first = 14.5*tck
 let wrong_bits = 0
 let frame = 0
 while frame < 4

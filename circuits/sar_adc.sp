@@ -2,24 +2,26 @@
 * sar_adc.sp   top level of the SAR ADC macro
 * ----------------------------------------------------------------------------
 
-.subckt sar_adc VINP VINN VCM REFP REFN IBIAS CLK RST_N PD START TEST_EN
-+ TC9 TC8 TC7 TC6 TC5 TC4 TC3 TC2 TC1 TC0
+.subckt sar_adc VINP VINN VCM REFP REFN IBIAS CLK RST_N PD START
++ BURST BLEN3 BLEN2 BLEN1 BLEN0 TEST_EN TC9 TC8 TC7 TC6 TC5 TC4 TC3 TC2 TC1 TC0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE CMP_OUT
-+ VDD VSS DVDD DVSS
++ READY VDD VSS DVDD DVSS
 
 * ============================================================================
 * Control
 * ============================================================================
 
-XLOGIC   CLK RST_N PD START TEST_EN TC9 TC8 TC7 TC6 TC5 TC4 TC3 TC2 TC1 TC0 DEC
+* PDA is PD or the logic's sleep state, so PD still acts without a clock
+XLOGIC   CLK RST_N PD START BURST BLEN3 BLEN2 BLEN1 BLEN0 TEST_EN
++        TC9 TC8 TC7 TC6 TC5 TC4 TC3 TC2 TC1 TC0 DEC
 +        DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE CMP_OUT
-+        SAMPLE CONV DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
++        READY PDA SAMPLE CONV DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 +        DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 DVDD DVSS sar_logic
 
-XPHASE   CLK SAMPLE CONV PD AZ AZ_B SHORT SHORT_B TRK TRK_B ISO ISO_B EQ EQ_B
+XPHASE   CLK SAMPLE CONV PDA AZ AZ_B SHORT SHORT_B TRK TRK_B ISO ISO_B EQ EQ_B
 +        GRST GRST_B LATCH LATCH_B VDD VSS phase_gen
 
-XBIAS    IBIAS VBN VBP PD VDD VSS bias
+XBIAS    IBIAS VBN VBP PDA VDD VSS bias
 
 * ============================================================================
 * Sampling network and DAC drivers
@@ -40,7 +42,7 @@ XDRVN    DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VDD
 * ============================================================================
 
 XCOMP    TOPP TOPN VCM DEC AZ AZ_B SHORT SHORT_B ISO ISO_B EQ EQ_B GRST GRST_B
-+        LATCH LATCH_B VBN VBP PD VDD VSS comparator_core
++        LATCH LATCH_B VBN VBP PDA VDD VSS comparator_core
 
 .ends sar_adc
 

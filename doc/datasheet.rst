@@ -147,11 +147,21 @@ to TC0 and DOUT[9:0] as DOUT9 to DOUT0.
    * - PD
      - input
      - digital
-     - Power-down, active high.
+     - Power-down, active high. It powers the analog blocks down and clears any frame at once, without a clock
+       edge.
    * - START
      - input
      - digital
-     - Starts a conversion at a rising clock edge. Conversions run back to back while it is high.
+     - Starts a conversion at a rising clock edge while READY is high. Conversions run back to back while it is
+       high. In SLEEP it wakes the macro first (section 4.2).
+   * - BURST
+     - input
+     - digital
+     - A rising edge asks for BLEN + 1 conversions back to back, after which the macro sleeps.
+   * - BLEN[3:0]
+     - input
+     - digital
+     - Burst length less one, 1 to 16 conversions, read at the edge after the one that takes BURST.
    * - TEST_EN
      - input
      - digital
@@ -172,6 +182,10 @@ to TC0 and DOUT[9:0] as DOUT9 to DOUT0.
      - output
      - digital
      - Comparator decision of the bit cycle just ended.
+   * - READY
+     - output
+     - digital
+     - High while the analog blocks are powered and settled, so that a conversion started now is good.
 
 4 Timing
 ========
@@ -179,7 +193,8 @@ to TC0 and DOUT[9:0] as DOUT9 to DOUT0.
 4.1 Conversion frame
 --------------------
 
-A conversion takes twelve clocks, numbered 0 to 11 from the rising edge at which START is found high. Clocks 0 and 1
+A conversion takes twelve clocks, numbered 0 to 11 from the rising edge that starts the frame. That is the edge at
+which START is found high while READY is high, or the edge after READY rises for a remembered START or a burst. Clocks 0 and 1
 are the sampling phase, in which the top plates track the input while both offset storages of the comparator refresh.
 The DAC holds mid-code (512) during sampling, so the first comparison needs no switching. Sampling ends at the falling
 edge of clock 1, half a clock before the DAC can move. At that edge the comparator's feedback switches open first
@@ -221,11 +236,12 @@ table below.
      - Preamplification of bit 0.
      - Latch phase.
      - Bit 0 is taken, DOUT is loaded and DONE rises, CONV falls and the DAC returns to mid-code. The next frame
-       starts here if START is high.
+       starts here if START is high or the burst has conversions left.
 
-START is sampled at the rising edge. A single clock of START starts one conversion, and START held high gives one
-conversion every twelve clocks (1 MS/s). START is ignored while a frame runs, except at its last rising edge. RST_N
-clears the logic at once. DOUT, DONE and CMP_OUT are then low and the DAC holds mid-code.
+START is sampled at the rising edge. While READY is high, a single clock of START starts one conversion, and START
+held high gives one conversion every twelve clocks (1 MS/s). START is ignored while a frame runs, except at its last
+rising edge. RST_N clears the logic at once and leaves it in SLEEP (section 4.2). DOUT, DONE, CMP_OUT and READY are
+then low, PDA is high and the DAC holds mid-code.
 
 The phases inside a clock are set by phase_gen from CLK, SAMPLE and CONV, and their figures are listed in section 5.4.
 The interface timing of the logic is given in the table below. It holds the constraints with which the routed logic
@@ -243,25 +259,98 @@ was timed (section 5.5).
      - 12 MHz, with an uncertainty of 0.25 ns for setup and 0.05 ns for hold
    * - input arrival after the rising edge
      - 0 ns to 16.7 ns
-     - RST_N, PD, START, TEST_EN and TEST_CODE, sampled at the next rising edge
+     - RST_N, START, BURST, BLEN, TEST_EN and TEST_CODE, sampled at the next rising edge
+   * - PD
+     - asynchronous
+     - no timing to CLK, and at most 2 ns from PD to PDA into 20 fF
    * - output required before the next rising edge
      - 16.7 ns
-     - DOUT, DONE and CMP_OUT, each into 10 fF
+     - DOUT, DONE, CMP_OUT and READY, each into 10 fF
    * - output hold after the rising edge
      - 0 ns
-     - DOUT, DONE and CMP_OUT
+     - DOUT, DONE, CMP_OUT and READY
    * - derate
      - 5 %
      - early and late, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
 
-4.2 Power-down, reset and tester mode
--------------------------------------
+4.2 Power states and burst mode
+-------------------------------
 
-PD acts on the analog blocks at once. The bias cell opens the IBIAS pin and pulls the mirror gates to the rails, every
-tail current is switched off, and phase_gen gates CLK and CONV so that no comparator phase toggles. The logic samples
-PD at the rising edge like START. A frame in progress is then aborted, DOUT keeps its last result and no DONE is
-given. The benches hold PD high for six clocks with CLK running, and the next conversion is started 1 us after PD
-falls.
+The logic owns the analog blocks' power-down line PDA, which is PD or the logic's sleep state. PD therefore still
+powers the analog blocks down at once and without a clock, while the logic puts them to sleep by itself after a
+burst. The macro is in one of the four states given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 12 10 44
+
+   * - State
+     - Entered by
+     - PDA
+     - READY
+     - Logic clock
+   * - OFF
+     - PD high
+     - high
+     - low
+     - gated after the second rising edge with PD high
+   * - SLEEP
+     - RST_N low, or the edge after the last DONE of a burst
+     - high
+     - low
+     - gated
+   * - WAKE
+     - PD's release, or START or a BURST edge in SLEEP
+     - low
+     - low
+     - running, wake counter counting
+   * - AWAKE
+     - the end of the wake count
+     - low
+     - high
+     - running
+
+The macro leaves reset in SLEEP, so the first conversion after RST_N waits for a wake. READY is high while the analog
+blocks are powered and settled, and a frame starts only while it is high.
+
+PD clears any frame at once through the reset pins of the frame's flip-flops, and READY falls with it. DOUT, DONE and
+CMP_OUT are not cleared. A PD that arrives in a DONE clock leaves DONE high until the next rising edge, which the clock
+gate still passes, and DOUT keeps the code. No DONE comes from an aborted frame. PD's release is taken through a
+two-flop synchroniser, and OFF always ends in WAKE, also when PD came in SLEEP. A PD pulse that no rising edge sees
+still clears the frame and READY, after which the logic counts its wake again, and it leaves SLEEP as it was.
+
+READY rises at the twelfth rising edge after PD falls, synchroniser included. A START that rises 1.0 us after PD's
+release, as in the converter's bench, is therefore taken at the next edge at once. In SLEEP, READY rises at the
+eleventh rising edge after the edge that takes START or BURST. The bias needs at most 0.3 us of the wake (section 6).
+START and BURST are not taken while PD is high, nor in the two clocks of the synchroniser after its release.
+
+START keeps its meaning while READY is high. Conversions run back to back while it is high, and it is sampled at the
+edge that would start the next frame. A START found high in SLEEP wakes the macro, and one found high in WAKE is
+remembered. A remembered START gives one conversion, which starts at the edge after READY rises.
+
+A rising edge of BURST asks for BLEN + 1 conversions back to back (1 to 16). BURST is taken at the first rising edge
+that finds it high after an edge that found it low. BLEN is read at the next rising edge, so it must be steady there,
+and later changes of BLEN leave the running burst alone. A BURST edge while a burst is asked for or running is
+ignored. In AWAKE the burst's first frame starts two edges after the edge that takes BURST. In SLEEP the edge wakes
+the macro, and the first frame starts at the edge after READY rises. Each conversion of the burst gives its one-clock
+DONE. On the edge after the last DONE the macro goes to SLEEP, unless START is high then. At that edge DONE and READY
+fall, PDA rises and the clock gate closes, so DONE never stays high through a sleep. If START is high at the end of a
+burst, conversions go on and the macro stays awake.
+
+The logic's clock is gated by the kit's clock-gate cell sg13g2_lgcp_1 in SLEEP and OFF. Five flip-flops stay on the
+free-running clock: the two synchroniser stages of PD, the last value of BURST, the burst request and the sleep
+state. The gate's enable comes from these flip-flops only, so no pin reaches the gate's latch. BLEN is read by the
+gated logic one clock after BURST, which keeps the always-clocked part at five flip-flops for the sleep-power budget.
+
+The clock may stop only in SLEEP or OFF. A frame needs its twelve clocks without a pause, because the top plates and
+the comparator's offset storages float for the whole frame. A clock stopped and restarted in SLEEP or OFF leaves the
+state as it was.
+
+When PDA is high the bias cell opens the IBIAS pin and pulls the mirror gates to the rails, every tail current is
+switched off, and phase_gen gates CLK and CONV so that no comparator phase toggles.
+
+4.3 Tester mode
+---------------
 
 TEST_EN is taken with START and holds for the whole frame. A tester-mode frame keeps the twelve clocks. The sampling
 phase holds mid-code as in a normal conversion, and TEST_CODE is driven on the DAC from the rising edge that ends
@@ -275,6 +364,79 @@ bit cycle in which the following holds.
 
 Here Vin = VINP - VINN, Vref = REFP - REFN and alpha is the gain of section 7.5. A tester-mode frame leaves DOUT as it
 was and gives no DONE. The input range that tester mode allows is given in section 7.6.
+
+4.4 Digital pin timing
+----------------------
+
+The logic's pins are timed on the routed layout with its extracted parasitics, at the kit's slow library (1.08 V,
+125 C) and fast library (1.32 V, -40 C). Setup, recovery and clock-to-output times refer to the rising edge of CLK,
+except the second RST_N row, which refers to the falling edge that clocks the flip-flop ending SAMPLE. A negative hold
+or removal time means that the input may change that long before the edge. Every input is driven by an
+sg13g2_buf_4, with a transition of 0.03 ns at slow and 0.015 ns at fast, the outputs are loaded with 10 fF and PDA
+with 20 fF, and the worst bit of a bus is given. The values carry neither the 5 % derate nor the clock uncertainty of
+the sign-off constraints (section 4.1). The times of each pin are given in the table below (run K).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 32 22 22
+
+   * - Pin
+     - Parameter
+     - Slow
+     - Fast
+   * - START
+     - setup / hold
+     - 1.77 / -0.50 ns
+     - 0.72 / -0.22 ns
+   * - BURST
+     - setup / hold
+     - 1.78 / -0.71 ns
+     - 0.73 / -0.30 ns
+   * - BLEN[3:0]
+     - setup / hold
+     - 3.02 / -1.05 ns
+     - 1.28 / -0.45 ns
+   * - TEST_EN
+     - setup / hold
+     - 1.65 / -1.45 ns
+     - 0.68 / -0.63 ns
+   * - TEST_CODE[9:0]
+     - setup / hold
+     - 1.16 / -0.49 ns
+     - 0.47 / -0.20 ns
+   * - RST_N
+     - recovery / removal
+     - 2.90 / -0.99 ns
+     - 1.23 / -0.42 ns
+   * - RST_N, falling CLK
+     - recovery / removal
+     - 2.11 / -2.07 ns
+     - 0.88 / -0.87 ns
+   * - DOUT[9:0]
+     - clock to output
+     - 1.02 ns
+     - 0.43 ns
+   * - DONE
+     - clock to output
+     - 0.98 ns
+     - 0.41 ns
+   * - CMP_OUT
+     - clock to output
+     - 1.02 ns
+     - 0.43 ns
+   * - READY
+     - clock to output
+     - 1.19 ns
+     - 0.50 ns
+   * - PD to PDA
+     - propagation
+     - 0.42 ns
+     - 0.18 ns
+
+PD has no setup or hold time, because it is asynchronous. The same figures are held in the Liberty views
+sar_logic_slow.lib and sar_logic_fast.lib in flow/sar_logic, which flow/sar_logic/timing_model.tcl writes at every
+run of the flow with OpenSTA's write_timing_model. They list every port of sar_logic, including DEC, SAMPLE, CONV,
+DACP, DACN and PDA, which connect inside the macro.
 
 5 Electrical characteristics
 ============================
@@ -1015,39 +1177,201 @@ release meets the linearity figures. A shorter wake-up has not been measured.
 7 Integration notes
 ===================
 
-7.1 Supplies and decoupling
----------------------------
+7.1 Supplies and pin domains
+----------------------------
 
-VDD and DVDD must be at the same voltage. The logic drives phase_gen and the DAC drivers directly, without level
-shifters, and every bench ties both supplies to one voltage. Every bench supplies them from ideal sources, so the
-supply decoupling and the bond-wire inductance that the macro needs have not been measured and must be provided by the
-chip. The bias lines are decoupled inside the macro by MIM capacitors of 18 um x 18 um on VBN and 40 um x 40 um (about
-2.4 pF) on VBP against the latch kickback.
+VDD and DVDD must be at the same voltage. The logic drives phase_gen, the DAC drivers and the analog blocks'
+power-down line PDA directly, without level shifters, and every bench ties both supplies to one voltage. DVDD must
+come up before VDD or with it, because PDA is driven from DVDD and holds the analog blocks in power-down only while
+DVDD is up. VSS and DVSS must be tied together at the macro, because the logic's outputs drive gates of the VDD
+domain. The pins' domains are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pin
+     - Loads
+   * - CLK
+     - the logic in the DVDD domain and phase_gen in the VDD domain, one kit gate input in each
+   * - PD
+     - the logic only (DVDD), which drives PDA to phase_gen, the bias and the comparator (VDD) within 0.46 ns at
+       slow (section 7.7)
+   * - RST_N, START, BURST, BLEN, TEST_EN, TEST_CODE
+     - the logic only (DVDD)
+   * - DOUT, DONE, CMP_OUT, READY
+     - driven by sg13g2_buf_2 cells from DVDD
+   * - VINP, VINN, VCM, REFP, REFN, IBIAS
+     - the analog blocks (VDD)
+
+Every bench supplies the macro from ideal sources, so the supply decoupling and the bond-wire inductance that the
+macro needs have not been measured and must be provided by the chip. The bias lines are decoupled inside the macro by
+MIM capacitors of 18 um x 18 um on VBN and 40 um x 40 um (about 2.4 pF) on VBP against the latch kickback.
 
 7.2 Reference
 -------------
 
 REFP - REFN must be 0.8 V. Each DAC driver switches its array's bottom plates between REFP and REFN at every rising
 clock edge of a bit cycle, and the bottom plates must settle to 10 bits before the latch phase. The figures of section
-5 hold for REFP and REFN driven through 50 ohm from stiff sources.
+5 hold for REFP and REFN driven through 50 ohm from stiff sources. The load that REFP sees is given in the table
+below. The largest single draw is bit 9's bottom plates rising at the first bit cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 8
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - REFP charge for bit 9's bottom plates of one array
+     - 1.77
+     - 1.88
+     - 1.65
+     - pC
+     - M
+   * - REFP peak current into bit 9's bottom plates, through 50 ohm
+     - 1.13
+     - 0.78
+     - 1.55
+     - mA
+     - M
+   * - REFP mean current at 1 MS/s
+     - @@
+     - not run
+     - @@
+     - uA
+     - K
 
 7.3 Common mode
 ---------------
 
 VCM must be 0.55 V and is the level at which both offset storages refresh. It feeds the comparator only, and the
-benches drive it through 1 kohm. The inputs must be centred on the same 0.55 V.
+benches drive it through 1 kohm. The inputs must be centred on the same 0.55 V. @@VCM
 
 7.4 Bias current
 ----------------
 
 IBIAS must be a current of 10 uA sunk into the macro from a PMOS source at VDD. In power-down the pin is opened, so
-the source collapses to its leakage and the pin rises to VDD. The benches put 1 pF of pad capacitance on the pin.
+the source collapses to its leakage and the pin rises to VDD. After release the mirror pulls the pin down and must
+charge the pad capacitance on the way, so the pin's capacitance sets the bias's wake time. The wake time (VBN, VBP and
+the tail current within 1 % of their final values after PD falls) and the pin's voltage at 10 uA are given in the
+table below. The pin voltage is the compliance that the source must leave. The bias must settle before the first
+sampling phase, which starts twelve clocks (1.0 us) after PD falls. Up to 5 pF on the pin the bias settles within
+0.58 us at every corner. At 10 pF it takes 1.11 us at slow, longer than the wake.
 
-7.5 Input range and gain trim
------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 8
 
-Each input must stay within 0.15 V to 0.95 V, the range over which the sampling switch's on-resistance is given. The
-top-plate parasitic of each array scales the DAC by alpha = Ctot / (Ctot + Cp). Apart from its offset, the code is
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - IBIAS pin voltage at 10 uA
+     - 0.400
+     - 0.483
+     - 0.340
+     - V
+     - N
+   * - wake time with 1 pF on the pin
+     - 153
+     - 199
+     - 105
+     - ns
+     - N
+   * - wake time with 5 pF
+     - 309
+     - 572
+     - 362
+     - ns
+     - N
+   * - wake time with 10 pF
+     - 582
+     - 1114
+     - 681
+     - ns
+     - N
+   * - wake time with 20 pF
+     - 1125
+     - 1810
+     - 1305
+     - ns
+     - N
+
+7.5 Input range, input load and gain trim
+-----------------------------------------
+
+Each input must stay within 0.15 V to 0.95 V, the range over which the sampling switch's on-resistance is given. Each
+input pin tracks its array through the bootstrapped switch for the sampling phase, about 1.6 clocks, and the top
+plate then holds the sample until the next sampling phase. The pin therefore draws the charge that moves its array's
+top plate from the last sample to the new input, and a small charge at the sampling instant when the switch opens.
+The loads below come from the sampling network alone, the two switches and arrays with the estimated wires, driven by
+phase_gen, with the DAC drivers holding mid-code and each pin driven through the source resistance named. The error is
+the difference of the held top plates after a full-scale step (-0.8 V to +0.8 V differential, each pin moving 0.8 V)
+from those of a run that held +0.8 V throughout, so the switch's pedestal cancels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 8
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - tracking time, SAMPLE rising to the sampling instant
+     - 132
+     - 137
+     - 129
+     - ns
+     - M
+   * - charge drawn by one pin while tracking a 0.8 V step, 200 ohm source
+     - 5.77
+     - 6.26
+     - 5.28
+     - pC
+     - M
+   * - peak current of one pin for that step, 200 ohm source
+     - 0.83
+     - 0.45
+     - 1.21
+     - mA
+     - M
+   * - charge drawn at the sampling instant, constant input
+     - 0.024
+     - 0.038
+     - 0.019
+     - pC
+     - M
+   * - settling error of the step, 200 ohm source
+     - -0.011
+     - -0.011
+     - -0.014
+     - LSB
+     - M
+   * - settling error of the step, 1 kohm source
+     - -0.017
+     - -0.023
+     - -0.024
+     - LSB
+     - M
+   * - settling error of the step, 2 kohm source
+     - -0.43
+     - -1.01
+     - -0.22
+     - LSB
+     - M
+
+A full-scale step settles to 0.5 LSB from a source of up to 1 kohm on each pin at every corner, and up to 2 kohm at tt
+and fast. At 5 kohm the error is 25 to 48 LSB. A smaller step leaves a proportionally smaller error.
+
+The top-plate parasitic of each array scales the DAC by alpha = Ctot / (Ctot + Cp). Apart from its offset, the code is
 then given by the formula below, rounded down and limited to 0 and 1023.
 
 .. code-block:: text
@@ -1082,3 +1406,262 @@ and on transistors (run J, section 5.6).
 
 The outputs are sg13g2_stdcell drivers in the DVDD domain, timed into 10 fF. DOUT changes only at the end of a normal
 conversion, so it can be read at any time between DONE and the end of the next conversion.
+
+8 Real-number model
+===================
+
+The real-number model is a SystemVerilog module, sar_adc_model, that runs the macro's own SAR logic (rtl/sar_logic.sv)
+around a sampling network and a comparator described by real-valued equations. It converts exactly as the logic does,
+clock by clock, so the power states, bursts, wake-up and tester mode of sections 4 and 6 hold for it unchanged. Its
+analog behaviour is set by a parameter file of 28 entries taken from block simulations at one corner and mismatch
+sample. The model's figures are given in section 5.7.
+
+8.1 Compiling and running
+-------------------------
+
+The model runs in Icarus Verilog 13 with SystemVerilog enabled (-g2012). It needs the kit's Verilog cell models,
+because the logic instantiates the kit's clock gate sg13g2_lgcp_1. A testbench (my_tb.sv with the top module my_tb in
+the example) is compiled and run from the project's root with the commands below.
+
+.. code-block:: text
+
+    iverilog -g2012 -s my_tb -o my_tb.vvp rtl/sar_logic.sv model/sar_adc_model.sv \
+        $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+        $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v my_tb.sv
+    vvp -n my_tb.vvp +params=model/params/tt.params +seed=1
+
+Icarus prints a line "sorry: ifnone with an edge-sensitive path is not supported" for several cells of the kit's file,
+which is harmless. The model's time unit is 1 ns with a precision of 1 ps. Two plusargs are required, and the model
+stops with an error naming the cause if either is missing or if the parameter file cannot be read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Plusarg
+     - Meaning
+   * - +params=FILE
+     - Parameter file (section 8.3), for example one of the per-corner files of section 8.4.
+   * - +seed=N
+     - Seed of the noise draws. The same seed and the same stimulus give the same codes on any simulator.
+
+At time zero the model prints "sar_adc_model: parameters FILE, seed N".
+
+8.2 Ports and operation
+-----------------------
+
+The model's ports are listed in the table below. The analog pins are real-valued inputs in volts. IBIAS, the supplies
+and the internal power-down of the analog blocks (PDA) are not ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Type
+     - Function
+   * - VINP, VINN
+     - real in
+     - Differential input. Each pin must stay within 0.15 V to 0.95 V (section 8.5).
+   * - VCM
+     - real in
+     - Common mode. The model does not use it, because only VINP - VINN reaches the codes.
+   * - REFP, REFN
+     - real in
+     - Reference, Vref = REFP - REFN.
+   * - CLK
+     - logic in
+     - Clock, 12 MHz.
+   * - RST_N
+     - logic in
+     - Asynchronous reset, active low. The model leaves reset asleep.
+   * - PD
+     - logic in
+     - Power-down, active high.
+   * - START
+     - logic in
+     - Starts a conversion at a rising clock edge. Conversions run back to back while it is high.
+   * - BURST
+     - logic in
+     - A rising edge requests a burst of BLEN + 1 conversions. An edge while a burst runs is ignored.
+   * - BLEN[3:0]
+     - logic in
+     - Burst length less one, read at the rising edge after the one that sees BURST rise.
+   * - TEST_EN, TEST_CODE[9:0]
+     - logic in
+     - Tester mode, as for the macro (section 4.3).
+   * - DOUT[9:0]
+     - logic out
+     - Result, offset binary.
+   * - DONE
+     - logic out
+     - High for one clock when DOUT is new.
+   * - CMP_OUT
+     - logic out
+     - Comparator decision of the bit cycle just ended.
+   * - READY
+     - logic out
+     - High while the macro is awake and can start a conversion at the next rising edge.
+
+A testbench brings the model up in the following order.
+
+1. RST_N is held low and then released. The model is then asleep with READY low, and the clock may run or stop.
+2. START is raised before a rising edge, or BURST rises with BLEN set. The edge that sees it wakes the model, READY
+   rises at the eleventh rising edge after it, and the first conversion starts at the next rising edge. A START that
+   is low again by then still gives one conversion.
+3. With START held high, a conversion ends every twelve clocks with DONE high for one clock. DOUT is read while DONE is
+   high, for example at the falling edge after DONE rises, and holds until the next conversion ends.
+4. A burst ends with the model asleep. At the rising edge after its last DONE, DONE and READY fall, and the model
+   sleeps until the next START or BURST. If START is high at the end of a burst, the conversions go on. A conversion
+   started with START leaves the model awake.
+
+After PD falls, READY rises at the twelfth rising edge, so a START raised 1.0 us after the release is taken at once.
+START and BURST are ignored while PD is high and at the first two rising edges after it falls. The clock may stop
+only while the model is asleep or PD is high.
+
+The input is sampled at the falling clock edge that ends clock 1 of the frame, which is 10.5 clocks before the DONE of
+that conversion rises. A testbench that moves the input during a conversion must take the input of that instant to
+predict the code. The code follows the transfer of section 7.5 shifted by the comparator's offset, rounded down and
+limited to 0 and 1023, with alpha the mean of alpha_p and alpha_n of the parameter file. The weights and the noise
+of the parameter file move a code from it by up to about one LSB.
+
+.. code-block:: text
+
+    DOUT = floor(512 + 512 * (Vin - offset_v) / (alpha * Vref))
+
+8.3 Parameter file
+------------------
+
+The parameter file holds one entry a line, as a name and a number separated by spaces. A # starts a comment. Every
+entry must be given exactly once, in any order, and the model stops on a missing, repeated, unknown or unreadable
+entry and on a value outside the range given below. The entries are listed in the table below, where the P array
+samples VINP and the N array VINN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 18 52
+
+   * - Entry
+     - Unit
+     - Range
+     - Meaning
+   * - alpha_p, alpha_n
+     - 1
+     - (0, 1]
+     - Gain of each array, Ctot / (Ctot + Cp). A larger alpha gives codes closer to mid-code for the same input.
+   * - weight_p_0 to weight_p_9, weight_n_0 to weight_n_9
+     - 1
+     - (0, 1)
+     - Share of bit i's group in the array's gain. The ideal value is 2^i / 1024, and the dummy unit takes the rest.
+   * - ctop_p_f, ctop_n_f
+     - F
+     - above 0
+     - Top-plate capacitance of each array. Each plate adds the kT/C noise sqrt(k * temp_k / ctop) at sampling.
+   * - offset_v
+     - V
+     - (-0.1, 0.1)
+     - Comparator threshold referred to V(TOPP) - V(TOPN). A positive offset moves every code down by offset_v /
+       LSB, where LSB = 2 * alpha * Vref / 1024.
+   * - noise_v
+     - V rms
+     - [0, 0.1)
+     - Comparator noise, drawn anew at every decision.
+   * - stored_noise_v
+     - V rms
+     - [0, 0.1)
+     - Noise held by the offset storages, drawn once a conversion at sampling.
+   * - temp_k
+     - K
+     - [0, 1000)
+     - Temperature of the kT/C noise.
+
+The sign of offset_v was checked by a run of the model on eight DC inputs with offset_v set to plus and minus ten
+LSB, which moved every code down and up by exactly ten (the model's unit test, ``make unit``). With noise_v,
+stored_noise_v and temp_k at zero the model is noiseless, and with ideal weights, equal gains and no offset it
+converts by the transfer of section 8.2, an input exactly on a threshold taking the lower code.
+
+8.4 Per-corner parameter files
+------------------------------
+
+Three parameter files are supplied in model/params, one for each corner of section 5.1: tt.params, slow.params and
+fast.params. Each was written by scripts/gen_model_params.py (``make params``) from a sign-off run of the model bench
+with five mismatch samples a corner (``signoff sim signoff/adc.toml model --corner tt,slow,fast --samples 5``), and
+is the parameter file of the sample with the lowest model SNDR at its corner. The comment lines at the top of each
+file name the run folder, the corner and the sample. The chosen samples are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 16 16 16
+
+   * - File
+     - Sample
+     - SNDR
+     - SFDR
+     - alpha
+     - offset_v
+     - largest DNL of the arrays
+   * - tt.params
+     - 3
+     - 61.28 dB
+     - 81.89 dB
+     - 0.97754
+     - -0.012 mV
+     - 0.36 LSB
+   * - slow.params
+     - 5
+     - 61.33 dB
+     - 81.07 dB
+     - 0.97930
+     - +0.056 mV
+     - 0.17 LSB
+   * - fast.params
+     - 3
+     - 60.96 dB
+     - 79.42 dB
+     - 0.97543
+     - -0.004 mV
+     - 0.39 LSB
+
+The SNDR and SFDR figures of the model, here and in section 5.7, come from a coherent sine of 409 cycles in 4096
+conversions at 1 MS/s (99.85 kHz), 0.755 V peak differential (-0.5 dB of Vref), converted back to back with START
+held high.
+
+8.5 Warnings
+------------
+
+The model warns of stimulus that the macro does not allow, with the lines below. Each cause is printed with its time
+when it first occurs, and its count is printed when the simulation finishes. The codes are still produced, but they
+do not describe the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Cause
+     - Lines
+   * - VINP or VINN outside 0.15 V to 0.95 V at a sampling instant
+     - "sar_adc_model: warning at T ps, VINP ... V, VINN ... V outside 0.15 V to 0.95 V" and
+       "sar_adc_model: warning, N samples with VINP or VINN outside 0.15 V to 0.95 V"
+   * - A tester-mode frame outside the tester range of section 7.6, |Vin - alpha * (2 * TEST_CODE / 1024 - 1) *
+       Vref| > 0.8 V, with the input of the sampling instant
+     - "sar_adc_model: warning at T ps, tester frame at TEST_CODE ..." and "sar_adc_model: warning, N tester frames
+       outside the tester range of 0.80 V"
+   * - A bit cycle with the analog blocks powered down, which the logic prevents
+     - "sar_adc_model: warning, N bit cycles with the analog blocks powered down"
+
+8.6 Limitations
+---------------
+
+The model leaves out the following effects, which the transistor-level figures of section 5 include.
+
+* Settling. The bottom plates, the reference and the top plates are taken as settled in every bit cycle, so a slow
+  reference or DAC driver does not show in the codes.
+* Tracking bandwidth. The input is taken at the sampling instant without the sampling switch's on-resistance, its
+  nonlinearity, the charge it injects or the kickback into the source.
+* Comparator memory. Every decision depends only on the residue of its own bit cycle, and the offset storages refresh
+  perfectly in every sampling phase apart from their stored noise. Hysteresis, metastability and a residue left from
+  the previous decision are not modelled.
+* Analog wake-up. The model converts correctly at the first conversion after READY rises, whatever the bias would do,
+  and draws no power.
+
+The agreement of the model with the transistors on the converter bench's eight inputs is given in section 5.7.

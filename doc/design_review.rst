@@ -9,9 +9,8 @@ The converter plan was reviewed before design work, with concrete cases worked b
 stability, logic sequences and CPU time. A second reading of the plan added five cases on the phase order, tester
 mode, power-down and the offset measurement. A third reading, of the landed first cut probed node by node, added
 findings R10 to R14 on the offset bench, the history memory, stopped time steps, CPU time and tester mode. A
-fourth reading, of the drawn core and the measurement code, added R15 to R29. Of these, R15 to R20, R24 and R27 are
-taken up below. R21 to R23, R25, R26 and R29 belong to burst mode and R28 to the drawn top level, and neither is
-built yet. Each finding is kept below with the case that fails, its severity, the fix and the run that covers it. A row marked pending names the part that is not built yet.
+fourth reading, of the drawn core and the measurement code, added R15 to R29. Of these, R15 to R27 and R29 are
+taken up below. R28 belongs to the drawn top level, which is not built yet. Each finding is kept below with the case that fails, its severity, the fix and the run that covers it. A row marked pending names the part that is not built yet.
 
 2 Findings
 ==========
@@ -197,6 +196,34 @@ The table below lists every finding of the three readings.
      - One deck runner in benches/deck.py that voids a run on a failed measure, an error or a stopped step and
        refuses non-finite figures, finite ranges in the model, exactly eight points.
      - tests/test_deck.py, tests/test_model.py, tests/test_model_agreement.py.
+   * - R21
+     - PD acted on the analog blocks at once but reached the logic only at a rising edge, so a PD pulse between two
+       edges left the frame running on an unbiased comparator, a clock stopped with PD high let a frozen frame
+       finish after the wake, and a START given with PD's release converted before the bias had woken.
+     - high
+     - The logic drives the analog blocks' power-down line PDA, which is PD or its sleep state. PD clears the frame
+       at once through the frame flip-flops' reset pins, its release passes a two-flop synchroniser, and a wake
+       counter holds READY low until the twelfth edge after PD falls. A START or BURST that comes before READY is
+       remembered.
+     - The logic testbench's power-state cases (@@LOGIC); the converter at tt, slow and fast with START 1.0 us after
+       release (@@CONV); the powerdown bench's case with START at PD's release (@@PDSTART); the burst bench.
+   * - R22
+     - The model stopped at time zero without a parameter file whose entries were documented nowhere, and inputs
+       outside the pin range or tester frames outside the tester range passed silently.
+     - medium
+     - The datasheet's section 8 documents the parameter file, with units and signs, and how to compile and run the
+       model; the model bench writes one file a run, and model/params holds one file a corner, generated from the
+       model bench's runs. The model warns on inputs outside 0.15 V to 0.95 V and on tester frames outside the
+       tester range.
+     - tests/test_integrator.py, which brings the model up from section 8 alone (@@INTEG).
+   * - R23
+     - The integrator was not told the input pins' charge and source impedance, REFP's charge, the clock's limits,
+       the pin domains or the digital pins' timing, and the sleep current left out DVDD.
+     - medium
+     - Section 7 of the datasheet gives each with its run, and flow/sar_logic holds a Liberty view of the routed
+       logic at slow and fast.
+     - Runs M and N of the datasheet (pin loads, IBIAS pin capacitance), the routed timing of the flow bench, the
+       powerdown bench's DVDD current.
    * - R24
      - bootstrap_stress was -38.2 mV at slow with the bench's own EN driver, but -68.1 mV with phase_gen driving the
        switch as in the macro.
@@ -204,6 +231,20 @@ The table below lists every finding of the three readings.
      - The bench drives the switch pair from phase_gen. TRK and TRK_B are slowed by MIM loads, and XBOTTOM,
        XSTART, XHOLDN and XSTEADY were resized. The row is still missed by 8 to 50 mV and stands pending.
      - bootstrap_switch at every corner on the drawn switch (failure note 33).
+   * - R25
+     - With every flip-flop behind a clock gate closed in OFF, PD's release would never be synchronised and READY
+       would never rise; feeding the pins into the gate's enable would put an asynchronous input into its latch.
+     - high
+     - Five flip-flops stay on the free clock (PD's two synchroniser stages, BURST's last value, the burst request
+       and the sleep state), and the gate's enable is taken from them alone.
+     - The logic testbench's wake cases, the converter bench, and the flow bench, which times the gate's enable
+       check at slow and fast.
+   * - R26
+     - The last frame of a burst would raise DONE on the edge that enters SLEEP, and the gate would then block the
+       edge that clears it, so DONE would stay high for a whole sleep.
+     - medium
+     - SLEEP is entered on the edge after the last DONE, and a PD in a DONE clock leaves DONE and DOUT standing.
+     - The logic testbench's burst and PD-in-DONE cases.
    * - R27
      - The 65 fF top-plate estimate lived in the array's schematic and would leave with it, while the route between
        cells belongs to no drawn cell, and every 13 fF moves alpha by 0.2 %.
@@ -211,3 +252,9 @@ The table below lists every finding of the three readings.
      - The switches, arrays and estimated wires between cells form a sampling-network level of sar_adc, which the
        model's DAC bench instantiates with the extracted array.
      - model_agreement at tt, and the model bench at every corner.
+   * - R29
+     - A burst of 16 from sleep on transistors is about 17.5 us of transient, 12.5 CPU minutes a corner.
+     - medium
+     - The burst bench converts a burst of two from SLEEP at each corner, and the energy of a burst of 16 is
+       computed from its currents and the logic's report.
+     - The burst bench at tt, slow and fast, its CPU minutes in the README (@@BURST).

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# flow.mk   OpenROAD flow and power report of the SAR logic
+# flow.mk   OpenROAD flow, power and Liberty views of the SAR logic
 # ----------------------------------------------------------------------------
 
-FLOW_INPUTS := rtl/sar_logic.sv flow/run.sh $(wildcard flow/sar_logic/*)
+# The Liberty views in flow/sar_logic are outputs of the run
+FLOW_INPUTS := rtl/sar_logic.sv flow/run.sh \
+               $(filter-out %.lib,$(wildcard flow/sar_logic/*))
 
 .PHONY: flow
 

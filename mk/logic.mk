@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 IVERILOG    ?= iverilog
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC_CELLS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 LOGIC_RTL   := rtl/sar_logic.sv rtl/sar_logic_shell.sv
 LOGIC_VVP   := $(abspath build/sar_logic.vvp)
 
@@ -12,7 +14,7 @@ logic: build/sar_logic.vvp build/sar_logic_cosim.sp
 
 build/sar_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p build
-	$(IVERILOG) -g2012 -s sar_logic_shell -o $@ $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -s sar_logic_shell -o $@ $(LOGIC_RTL) $(LOGIC_CELLS)
 
 # ngspice lowercases sim_args and expands no variables in it, so the model
 # line carries the absolute path, which must then be lowercase.

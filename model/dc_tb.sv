@@ -22,6 +22,7 @@ module dc_tb;
   logic [9:0] dout;
   logic       done;
   logic       cmp_out;
+  logic       ready;
 
   sar_adc_model dut (
     .VINP      (vinp),
@@ -33,11 +34,14 @@ module dc_tb;
     .RST_N     (rst_n),
     .PD        (pd),
     .START     (start),
+    .BURST     (1'b0),
+    .BLEN      (4'd0),
     .TEST_EN   (1'b0),
     .TEST_CODE (10'd0),
     .DOUT      (dout),
     .DONE      (done),
-    .CMP_OUT   (cmp_out)
+    .CMP_OUT   (cmp_out),
+    .READY     (ready)
   );
 
   // clock edges as in the converter bench, rising at half a period

@@ -12,6 +12,8 @@ module reset_tb;
   logic       rst_n;
   logic       pd;
   logic       start;
+  logic       burst;
+  logic [3:0] blen;
   logic       test_en;
   logic [9:0] test_code;
   logic       dec;
@@ -20,6 +22,8 @@ module reset_tb;
   logic [9:0] dout;
   logic       done;
   logic       cmp_out;
+  logic       ready;
+  logic       pda;
   logic       sample;
   logic       conv;
   logic [9:0] dac_p;
@@ -30,12 +34,16 @@ module reset_tb;
     .RST_N     (rst_n),
     .PD        (pd),
     .START     (start),
+    .BURST     (burst),
+    .BLEN      (blen),
     .TEST_EN   (test_en),
     .TEST_CODE (test_code),
     .DEC       (dec),
     .DOUT      (dout),
     .DONE      (done),
     .CMP_OUT   (cmp_out),
+    .READY     (ready),
+    .PDA       (pda),
     .SAMPLE    (sample),
     .CONV      (conv),
     .DACP      (dac_p),
@@ -48,6 +56,7 @@ module reset_tb;
   logic [9:0] model_dout;
   logic       model_done;
   logic       model_cmp_out;
+  logic       model_ready;
 
   sar_adc_model model (
     .VINP      (unknown_v),
@@ -59,11 +68,14 @@ module reset_tb;
     .RST_N     (rst_n),
     .PD        (pd),
     .START     (start),
+    .BURST     (burst),
+    .BLEN      (blen),
     .TEST_EN   (test_en),
     .TEST_CODE (test_code),
     .DOUT      (model_dout),
     .DONE      (model_done),
-    .CMP_OUT   (model_cmp_out)
+    .CMP_OUT   (model_cmp_out),
+    .READY     (model_ready)
   );
 
   // ==========================================================================
@@ -87,6 +99,8 @@ module reset_tb;
     count("DOUT",          dout,                 10);
     count("DONE",          {9'd0, done},          1);
     count("CMP_OUT",       {9'd0, cmp_out},       1);
+    count("READY",         {9'd0, ready},         1);
+    count("PDA",           {9'd0, pda},           1);
     count("SAMPLE",        {9'd0, sample},        1);
     count("CONV",          {9'd0, conv},          1);
     count("DACP",          dac_p,                10);
@@ -94,6 +108,8 @@ module reset_tb;
     count("model DOUT",    model_dout,           10);
     count("model DONE",    {9'd0, model_done},    1);
     count("model CMP_OUT", {9'd0, model_cmp_out}, 1);
+    count("model READY",   {9'd0, model_ready},   1);
+    count("model PDA",     {9'd0, model.PDA},     1);
   endtask
 
   // ==========================================================================
@@ -109,6 +125,8 @@ module reset_tb;
     rst_n     = 1'b0;
     pd        = 1'bx;
     start     = 1'bx;
+    burst     = 1'bx;
+    blen      = 4'bx;
     test_en   = 1'bx;
     test_code = 10'bx;
     dec       = 1'bx;

@@ -23,6 +23,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "rtl", "sar_logic.sv"),
            os.path.join(ROOT, "model", "sar_adc_model.sv")]
+KIT_CELLS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 TESTBENCHES = {"sine": "sine_tb", "dc": "dc_tb"}
 SINE_SAMPLES = 4096
 DC_INPUTS = 8
@@ -32,6 +33,19 @@ VVP = os.environ.get("VVP", "vvp")
 
 class ModelError(RuntimeError):
     pass
+
+
+def kit_cells():
+    """The kit's Verilog cell models, which the logic's clock gate needs."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ModelError("PDK_ROOT is not set, so the kit's Verilog cells cannot be found")
+    folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    paths = [os.path.join(folder, name) for name in KIT_CELLS]
+    missing = [path for path in paths if not os.path.isfile(path)]
+    if missing:
+        raise ModelError(f"no kit Verilog cells {', '.join(missing)}")
+    return paths
 
 
 def count_inputs(path):
@@ -45,14 +59,20 @@ def count_inputs(path):
     return count
 
 
+def compiler_messages(run):
+    """What iverilog printed, less the kit cells' harmless ifnone notes."""
+    lines = (run.stdout + run.stderr).splitlines()
+    return "\n".join(line for line in lines if "sorry: ifnone" not in line)
+
+
 def compile_bench(mode, build):
     top = TESTBENCHES[mode]
     image = os.path.join(build, f"{top}.vvp")
     command = [IVERILOG, "-g2012", "-s", top, "-o", image,
-               *SOURCES, os.path.join(ROOT, "model", f"{top}.sv")]
+               *SOURCES, *kit_cells(), os.path.join(ROOT, "model", f"{top}.sv")]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
-        raise ModelError(f"iverilog failed on {top}:\n{run.stdout}{run.stderr}")
+        raise ModelError(f"iverilog failed on {top}:\n{compiler_messages(run)}")
     return image
 
 

@@ -14,16 +14,22 @@ module sar_adc_model (
   input  logic       RST_N,
   input  logic       PD,
   input  logic       START,
+  input  logic       BURST,
+  input  logic [3:0] BLEN,
   input  logic       TEST_EN,
   input  logic [9:0] TEST_CODE,
   output logic [9:0] DOUT,
   output logic       DONE,
-  output logic       CMP_OUT
+  output logic       CMP_OUT,
+  output logic       READY
 );
 
-  localparam real BOLTZMANN = 1.380649e-23;
-  localparam real TWO_PI    = 6.283185307179586;
-  localparam int  ENTRIES   = 28;
+  localparam real BOLTZMANN      = 1.380649e-23;
+  localparam real TWO_PI         = 6.283185307179586;
+  localparam int  ENTRIES        = 28;
+  localparam real PIN_LOW_V      = 0.15;
+  localparam real PIN_HIGH_V     = 0.95;
+  localparam real TESTER_RANGE_V = 0.8;
 
   // ==========================================================================
   // Parameters
@@ -175,10 +181,10 @@ module sar_adc_model (
 
   string parameter_file;
   int    seed;
-  bit    ready;
+  bit    loaded;
 
   initial begin
-    ready = 1'b0;
+    loaded = 1'b0;
     name_entries();
     if (!$value$plusargs("params=%s", parameter_file))
       fail("no parameter file, give +params=FILE");
@@ -186,7 +192,7 @@ module sar_adc_model (
       fail("no seed, give +seed=N");
     read_parameters(parameter_file);
     random_state = 64'(seed);
-    ready        = 1'b1;
+    loaded       = 1'b1;
     $display("sar_adc_model: parameters %s, seed %0d", parameter_file, seed);
   end
 
@@ -196,6 +202,7 @@ module sar_adc_model (
 
   logic       SAMPLE;
   logic       CONV;
+  logic       PDA;
   logic       DEC;
   logic [9:0] DACP;
   logic [9:0] DACN;
@@ -205,17 +212,55 @@ module sar_adc_model (
     .RST_N     (RST_N),
     .PD        (PD),
     .START     (START),
+    .BURST     (BURST),
+    .BLEN      (BLEN),
     .TEST_EN   (TEST_EN),
     .TEST_CODE (TEST_CODE),
     .DEC       (DEC),
     .DOUT      (DOUT),
     .DONE      (DONE),
     .CMP_OUT   (CMP_OUT),
+    .READY     (READY),
+    .PDA       (PDA),
     .SAMPLE    (SAMPLE),
     .CONV      (CONV),
     .DACP      (DACP),
     .DACN      (DACN)
   );
+
+  // ==========================================================================
+  // Warnings
+  // ==========================================================================
+
+  // A cause is reported when it first occurs and counted, and the counts
+  // are printed when the simulation finishes.
+  int pin_warnings;
+  int tester_warnings;
+  int powered_down_warnings;
+
+  initial begin
+    pin_warnings          = 0;
+    tester_warnings       = 0;
+    powered_down_warnings = 0;
+  end
+
+  task automatic warn(inout int tally, input string message);
+    if (tally == 0)
+      $display("sar_adc_model: warning at %0t ps, %s", $time, message);
+    tally++;
+  endtask
+
+  final begin
+    if (pin_warnings > 0)
+      $display("sar_adc_model: warning, %0d samples with VINP or VINN outside %.2f V to %.2f V",
+               pin_warnings, PIN_LOW_V, PIN_HIGH_V);
+    if (tester_warnings > 0)
+      $display("sar_adc_model: warning, %0d tester frames outside the tester range of %.2f V",
+               tester_warnings, TESTER_RANGE_V);
+    if (powered_down_warnings > 0)
+      $display("sar_adc_model: warning, %0d bit cycles with the analog blocks powered down",
+               powered_down_warnings);
+  end
 
   // ==========================================================================
   // Sampling
@@ -225,30 +270,40 @@ module sar_adc_model (
   // N array's on ~DACN. Each array keeps its own bottom-plate levels of the
   // sampling instant, so that a DAC not at mid-code then shows in the codes.
   // Only a fall from a known high samples, because the X to 0 of reset at
-  // time zero is an edge too.
+  // time zero is an edge too. A fall with the analog blocks powered down
+  // ends an aborted frame and samples nothing.
   real        sampled_v;
+  real        sampled_input_v;
   real        stored_v;
   logic [9:0] plates_p_sampled;
   logic [9:0] plates_n_sampled;
   logic       sample_before;
+  bit         tester_warned;
 
   initial begin
     sampled_v        = 0.0;
+    sampled_input_v  = 0.0;
     stored_v         = 0.0;
     plates_p_sampled = ~10'd512;
     plates_n_sampled = 10'd512;
     sample_before    = 1'b0;
+    tester_warned    = 1'b0;
   end
 
   always @(SAMPLE) begin
-    if (ready && sample_before === 1'b1 && SAMPLE === 1'b0) begin
-      sampled_v = VINP - VINN
+    if (loaded && sample_before === 1'b1 && SAMPLE === 1'b0 && PD !== 1'b1 && PDA !== 1'b1) begin
+      if (!(VINP >= PIN_LOW_V && VINP <= PIN_HIGH_V && VINN >= PIN_LOW_V && VINN <= PIN_HIGH_V))
+        warn(pin_warnings, $sformatf("VINP %.4f V, VINN %.4f V outside %.2f V to %.2f V",
+                                     VINP, VINN, PIN_LOW_V, PIN_HIGH_V));
+      sampled_input_v = VINP - VINN;
+      sampled_v = sampled_input_v
                 + $sqrt(BOLTZMANN * temp_k / ctop_p_f) * normal()
                 - $sqrt(BOLTZMANN * temp_k / ctop_n_f) * normal();
       // the offset storages keep their sampled noise for the whole frame
       stored_v         = stored_noise_v * normal();
       plates_p_sampled = ~DACP;
       plates_n_sampled = ~DACN;
+      tester_warned    = 1'b0;
     end
     sample_before = SAMPLE;
   end
@@ -279,13 +334,22 @@ module sar_adc_model (
     return difference;
   endfunction
 
+  // The datasheet's tester range, with alpha the mean of both arrays' gains
+  function automatic real tester_excursion();
+    real alpha;
+    alpha = 0.5 * (alpha_p + alpha_n);
+    return sampled_input_v - alpha * (2.0 * real'(DACP) / 1024.0 - 1.0) * (REFP - REFN);
+  endfunction
+
   // ==========================================================================
   // Comparator
   // ==========================================================================
 
   // The latch resolves at the falling clock edge of a bit cycle and its
-  // output latch holds DEC until the next latch phase.
+  // output latch holds DEC until the next latch phase. With the analog
+  // blocks powered down the phases stop and DEC stays low.
   real residue_v;
+  real excursion_v;
 
   initial begin
     DEC       = 1'b0;
@@ -293,9 +357,23 @@ module sar_adc_model (
   end
 
   always @(negedge CLK)
-    if (ready && CONV === 1'b1) begin
-      residue_v = top_difference();
-      DEC <= residue_v - offset_v - stored_v + noise_v * normal() > 0.0;
+    if (loaded && CONV === 1'b1) begin
+      if (PDA !== 1'b0) begin
+        warn(powered_down_warnings, "a bit cycle with PDA high");
+        DEC <= 1'b0;
+      end else begin
+        if (logic_core.tester === 1'b1 && !tester_warned) begin
+          excursion_v = tester_excursion();
+          if (excursion_v > TESTER_RANGE_V || excursion_v < -TESTER_RANGE_V) begin
+            warn(tester_warnings,
+                 $sformatf("tester frame at TEST_CODE %0d, Vin - alpha*(2*TEST_CODE/1024 - 1)*Vref = %.4f V",
+                           DACP, excursion_v));
+            tester_warned = 1'b1;
+          end
+        end
+        residue_v = top_difference();
+        DEC <= residue_v - offset_v - stored_v + noise_v * normal() > 0.0;
+      end
     end
 
 endmodule

@@ -21,6 +21,7 @@ module sine_tb;
   logic [9:0] dout;
   logic       done;
   logic       cmp_out;
+  logic       ready;
 
   sar_adc_model dut (
     .VINP      (vinp),
@@ -32,11 +33,14 @@ module sine_tb;
     .RST_N     (rst_n),
     .PD        (1'b0),
     .START     (start),
+    .BURST     (1'b0),
+    .BLEN      (4'd0),
     .TEST_EN   (1'b0),
     .TEST_CODE (10'd0),
     .DOUT      (dout),
     .DONE      (done),
-    .CMP_OUT   (cmp_out)
+    .CMP_OUT   (cmp_out),
+    .READY     (ready)
   );
 
   initial begin

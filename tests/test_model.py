@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -84,6 +85,21 @@ class ModelRuns(ModelCase):
         self.assertNotEqual(self.convert(noisy, seed=6), first)
         self.assertTrue(all(abs(c - i) <= 8 for c, i in zip(first, [ideal_code(v) for v in INPUTS])))
 
+    def test_pin_warning(self):
+        # VINP and VINN are 0.55 V plus and minus half the input, so 0.79 V
+        # keeps both pins inside 0.15 V to 0.95 V and -0.85 V and 0.9 V do not
+        self.convert(IDEAL, inputs=[0.79, -0.85, 0.9, -0.2])
+        with open(os.path.join(self.folder.name, "dc_tb.log")) as handle:
+            log = handle.read()
+        self.assertEqual(log.count("sar_adc_model: warning at"), 1)
+        self.assertIn("VINP 0.1250 V, VINN 0.9750 V", log)
+        self.assertIn("warning, 2 samples with VINP or VINN outside 0.15 V to 0.95 V", log)
+
+    def test_no_warning_inside(self):
+        self.convert(IDEAL, inputs=[0.79, -0.79, 0.0])
+        with open(os.path.join(self.folder.name, "dc_tb.log")) as handle:
+            self.assertNotIn("warning", handle.read())
+
     def test_sampled_noise(self):
         # 1 fF top plates at 300 K add 2.9 mV rms to the sampled input, or
         # 2.0 mV if only one plate were counted
@@ -133,6 +149,35 @@ class StoredNoise(ModelCase):
             expected.append(ideal_code(-stored))
         self.assertEqual(codes, expected)
         self.assertGreater(len(set(codes)), 4)
+
+
+class KitCells(unittest.TestCase):
+    def test_paths(self):
+        with unittest.mock.patch.dict(os.environ, {"PDK_ROOT": os.environ["PDK_ROOT"]}):
+            paths = run_model.kit_cells()
+        self.assertEqual([os.path.basename(path) for path in paths], ["sg13g2_udp.v", "sg13g2_stdcell.v"])
+        self.assertTrue(all(os.path.isfile(path) for path in paths))
+
+    def test_no_pdk_root(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        with unittest.mock.patch.dict(os.environ, environment, clear=True):
+            with self.assertRaisesRegex(run_model.ModelError, "PDK_ROOT is not set"):
+                run_model.kit_cells()
+
+    def test_missing_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with unittest.mock.patch.dict(os.environ, {"PDK_ROOT": folder}):
+                with self.assertRaisesRegex(run_model.ModelError, "no kit Verilog cells"):
+                    run_model.kit_cells()
+
+    def test_logic_bench_fails_without_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py")],
+                                 env={**os.environ, "PDK_ROOT": folder, "SIGNOFF_DIR": folder},
+                                 capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("no kit Verilog cells", run.stderr)
+        self.assertNotIn("failures =", run.stdout)
 
 
 class BadParameters(unittest.TestCase):

@@ -17,6 +17,8 @@ module activity_tb;
   logic [9:0] DOUT;
   logic       DONE;
   logic       CMP_OUT;
+  logic       READY;
+  logic       PDA;
   logic       SAMPLE;
   logic       CONV;
   logic [9:0] DACP;
@@ -27,12 +29,16 @@ module activity_tb;
     .RST_N     (RST_N),
     .PD        (1'b0),
     .START     (1'b1),
+    .BURST     (1'b0),
+    .BLEN      (4'd0),
     .TEST_EN   (1'b0),
     .TEST_CODE (10'd0),
     .DEC       (DEC),
     .DOUT      (DOUT),
     .DONE      (DONE),
     .CMP_OUT   (CMP_OUT),
+    .READY     (READY),
+    .PDA       (PDA),
     .SAMPLE    (SAMPLE),
     .CONV      (CONV),
     .DACP      (DACP),
@@ -83,8 +89,12 @@ module activity_tb;
 
     #(3.3 * CLOCK_NS) RST_N = 1'b1;
 
-    // the first frame starts from reset, so the dump begins one frame later
-    repeat (12) @(posedge CLK);
+    // START wakes the logic from reset, so the dump begins at the end of
+    // the first frame after READY
+    @(posedge READY);
+    do
+      @(posedge CLK);
+    while (!DONE);
     $dumpfile(dump_file);
     $dumpvars(0, dut);
 

@@ -34,9 +34,16 @@ export MAKE_TRACKS        = $(FLOW_DESIGN_DIR)/make_tracks.tcl
 # Clock tree
 # ============================================================================
 
-# Liberty's fanout limit of 8 binds the tree as well
-export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+# The tree is built on the gated clock alone. The free clock reaches the
+# five wake flops and the clock gate straight from the pin, because every
+# buffer on it would run in SLEEP and cost about 0.5 uW there. Liberty's
+# fanout limit of 8 binds the tree as well.
+export CTS_ARGS           = -clk_nets gclk \
+                            -sink_clustering_enable \
+                            -sink_clustering_size 8 \
+                            -distance_between_buffers 100 \
+                            -dont_use_dummy_load \
+                            -repair_clock_nets
 
 # ============================================================================
 # Routing

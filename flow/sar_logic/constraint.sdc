@@ -23,12 +23,23 @@ set_max_fanout 8 [current_design]
 # Inputs
 # ============================================================================
 
-set chip_inputs [get_ports {RST_N PD START TEST_EN TEST_CODE[*]}]
+# RST_N is released in step with CLK, so its recovery and removal at every
+# register are timed like the synchronous inputs.
+set chip_inputs [get_ports {RST_N START BURST BLEN[*] TEST_EN TEST_CODE[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $chip_inputs
 set_input_delay -clock CLK -max $io_budget $chip_inputs
 set_input_delay -clock CLK -min 0.0        $chip_inputs
+
+# PD has no clock. It clears the frame flops at once, and a PD that pd_meta
+# has seen is released while pd_meta still holds the clock gate shut, so no
+# gated flop sees an edge near the release. Its recovery and removal there
+# are therefore not timed. A pulse shorter than a clock period can end near
+# a gated edge, which no constraint covers. The only register that PD feeds
+# is pd_meta, the first flop of its synchroniser.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports PD]
+set_false_path -from [get_ports PD] -to [all_registers]
 
 # DEC is the comparator's output latch, set only while CLK is low and held
 # until the next low phase. It is timed from the falling edge, and its latest
@@ -42,11 +53,23 @@ set_input_delay -clock CLK -clock_fall -min 0.0  [get_ports DEC]
 # Outputs to the chip
 # ============================================================================
 
-set chip_outputs [get_ports {DOUT[*] DONE CMP_OUT}]
+set chip_outputs [get_ports {DOUT[*] DONE CMP_OUT READY}]
 
 set_load 0.010 $chip_outputs
 set_output_delay -clock CLK -max $io_budget $chip_outputs
 set_output_delay -clock CLK -min 0.0        $chip_outputs
+
+# ============================================================================
+# Power-down of the analog blocks
+# ============================================================================
+
+# PDA drives the power-down gates of phase_gen, the bias and the comparator,
+# which hold no clocked state, so it carries no external delay and is due
+# within the period from the sleep flop. From PD it is a path without a
+# clock, which is held to 2 ns so that it is timed at all.
+set_load 0.020 [get_ports PDA]
+set_output_delay -clock CLK 0.0 [get_ports PDA]
+set_max_delay 2.0 -from [get_ports PD] -to [get_ports PDA]
 
 # ============================================================================
 # Outputs to phase_gen

@@ -13,7 +13,10 @@ read_spef    $results/6_final.spef
 
 # activity of the ports and registers from the RTL run, propagated
 # through the gates in between
-read_vcd -scope activity_tb/dut $::env(FLOW_VCD)
+read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
 report_activity_annotation
 
 report_power > $::env(FLOW_POWER_REPORT)
+
+# instances by power, for the log
+report_power -instances [get_cells -filter "ref_name !~ sg13g2_fill*" *]

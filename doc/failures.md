@@ -542,3 +542,33 @@ CI of that commit, eba4f43, passed in 83.4 minutes with bootstrap_stress the onl
 
 The history drift of the fast samples in that CI, with the drawn switch in the bench, is 0.168 to 0.190 mV, against
 0.112 mV at most with the schematic switch; offset_drift_budget stays pending with the new figure.
+
+## 39 Logic sleep power above 3 uW
+
+The first routed cut of the burst logic drew 3.97 uW in SLEEP with the clock running (`make flow`, sleep activity of
+flow/sar_logic/sleep_tb.sv, typical library), against the 3 uW of the project row logic_sleep_power. Three attempts
+are recorded. The first built the clock tree on the gated clock only, which took eight clock buffers off the free
+clock and gave the 3.97 uW. The second kept the wake island's state as awake, which resets to 0, in place of sleep,
+which resets to 1. The kit has no flip-flop with an asynchronous set, so the flow had mapped sleep to a reset flop
+with an inverter on each side, and the RTL activity could not annotate its renamed output net. That gave 3.69 uW, of
+which the island's five flip-flops take 3.30 uW (0.635 uW each), the clock gate 0.19 uW and everything else 0.20 uW.
+The third moved the second stage of PD's synchroniser behind the gate, which leaves four flip-flops on the free clock
+(about 3.0 uW by the same count). That stage must then be set by PD and cleared by RST_N, and the kit has no plain
+flip-flop with both. A version set by PD alone started from an unknown state after reset, and an Icarus run of a
+burst after reset lost the burst, so the attempt was dropped.
+
+OpenSTA charges each flip-flop's clock pin with the liberty's unconditional internal-power group (31 fJ a cycle) and
+with the conditional group that matches its state (22 fJ for a flip-flop holding 0 with D at 0), so each island
+flip-flop reads 0.635 uW at 12 MHz. By the conditional groups alone the five would draw about 1.3 uW, and the
+architecture's estimate was 0.4 uW each. The row stays in signoff/pending with 3.69 uW. Meeting it under the report's
+count needs at most three flip-flops on the free clock.
+
+## 40 The mid-scale search stopped on the trapezoidal rule
+
+The first run of `make midscale` converted the first round's inputs, then both runs of the second round stopped on a
+time step too small, at 1.709 us (the input step in the middle of the first frame) and at 4.542 us (clock 4 of the
+fourth frame), with the failed step at 3.1e-22 s and no cause recorded. The deck ran on the trapezoidal rule as the
+converter deck does.
+Two runs of the deck on the configuration's Gear with the same 0.25 ns cap converted both of the second round's
+input sets through to their ends (`signoff sim mk/midscale.toml midscale --corner tt --at vfirst=-0.00125,0.00109375
+--at vstep=0.0003125`), so benches/midscale.sp now keeps Gear.
