@@ -22,15 +22,17 @@ The macro offers the following features:
 * 10-bit offset binary output, 512 at zero input, with a DONE strobe.
 * 1 MS/s from a 12 MHz clock, conversions back to back while START is high.
 * Comparator with output and input offset storage, and no offset trim.
-* Power-down input that opens the IBIAS pin, stops the comparator phases and aborts a conversion.
-* Conversion 1 us after power-down release (section 6).
+* Power-down input that opens the IBIAS pin, stops the comparator phases and aborts a conversion at once.
+* Burst mode: a BURST edge wakes the macro, runs 1 to 16 conversions and puts it back to sleep (section 4.2).
+* READY output, high once the analog blocks are powered and settled, 1 us after power-down release (section 6).
 * Tester mode that holds a code from pins on the DAC and outputs every comparator decision on CMP_OUT.
 
 2 Block diagram
 ===============
 
 The signal path of the macro's top-level netlist is shown below. The comparator's isolation and
-autozero switches are inside comparator_core, and the bias and phase_gen also take PD.
+autozero switches are inside comparator_core, and the bias, phase_gen and the comparator also take the logic's
+power-down line PDA, which is PD or the logic's sleep state.
 
 .. code-block:: text
 
@@ -38,10 +40,11 @@ autozero switches are inside comparator_core, and the bias and phase_gen also ta
                                                 ├──► comparator_core ── DEC ─────►│             ├──► DOUT[9:0]
     VINN ── bootstrap_switch ──► TOPN, cdac N ──┘       ▲       ▲       ▲         │  sar_logic  ├──► DONE
                                      ▲                  │       │       │         │             ├──► CMP_OUT
-                                     │                 VCM  VBN, VBP phases       │             │◄── CLK, RST_N, PD
-                                     │                          │       │         │             │◄── START, TEST_EN
-                                     │             IBIAS ──► bias   phase_gen ◄───┤             │◄── TEST_CODE[9:0]
-                                     │                              SAMPLE, CONV  └──────┬──────┘
+                                     │                 VCM  VBN, VBP phases       │             ├──► READY
+                                     │                          │       │         │             │◄── CLK, RST_N, PD
+                                     │                          │       │         │             │◄── START, BURST, BLEN
+                                     │             IBIAS ──► bias   phase_gen ◄───┤             │◄── TEST_EN, TEST_CODE
+                                     │                        SAMPLE, CONV, PDA   └──────┬──────┘
     REFP, REFN ──► dac_driver P, N ──┘◄──────────────── DAC code ────────────────────────┘
 
 Three blocks are drawn, each by a script of its own: the comparator core (scripts/draw_comparator.py), the DAC array
@@ -491,20 +494,26 @@ The figures come from the runs listed in the table below, named in the tables by
    * - Run
      - Command
      - Commit
-   * - C
-     - ``make crossings``
-     - 6c2367b
-   * - D
-     - ``signoff sim signoff/adc.toml logic --corner tt``
-     - 2cb468f
-   * - E
-     - ``signoff sim signoff/adc.toml flow --corner tt``
-     - 7915678
    * - J
      - ``.ci/run`` in a clean clone, which runs ``signoff run`` on signoff/adc.toml, signoff/comparator.toml,
        signoff/cdac.toml and signoff/bootstrap_switch.toml
      - eba4f43
+   * - K
+     - ``.ci/run`` in a clean clone, as for run J
+     - 37b07f4
+   * - M
+     - ``signoff sim mk/integration.toml input_load --corner tt,slow,fast`` and the same for the bench vcm_load
+     - 1616bb2
+   * - N
+     - ``signoff sim signoff/adc.toml bias --corner tt,slow,fast --at cpad=1p,5p,10p,20p,40p``
+     - 1616bb2
+   * - P
+     - ``make crossings``
+     - 1616bb2
 
+Run K repeated every bench of run J on the design with power states and burst mode. Its converter codes and linearity,
+comparator offsets, decision times, noise and loop margins, block figures, tester figures and model figures equal
+those of run J to the digits given here, so the tables that name run J hold for the present design as well.
 5.2 Converter
 -------------
 
@@ -566,34 +575,37 @@ converter's own error. INL and DNL come from the transition search on the model 
      -
      - extracted
      - J
-   * - power at 1 MS/s, in all
+   * - power at 1 MS/s, in all (not run at slow)
      -
-     - 161.5
-     -
+     - 170.5
+     - 192.7
      - uW
      - 300 at tt
      - extracted, routed layout
-     - J
-   * - power of the analog blocks and reference
+     - K
+   * - power of the analog blocks and reference (not run at slow)
      -
-     - 103.4
-     -
+     - 103.5
+     - 125.7
      - uW
      -
      - extracted
-     - J
-   * - power of the logic
+     - K
+   * - power of the logic, typical library
      -
-     - 58.1
+     - 67.0
      -
      - uW
      -
      - routed layout
-     - J
+     - K
 
 The power counts VDD·I(VDD), 0.8 V·I(REFP) and VDD·IBIAS for the bias current over three conversions after a settling
-one. The logic's part is the routed power report of the logic with its switching activity taken from a 1 MS/s Icarus
-run. Power was simulated at tt only, where the specification gives its limit.
+one. The logic's part is the routed power report of the logic at the typical library with its switching activity
+taken from a 1 MS/s Icarus run, and the same figure is added at fast. Power was simulated at tt, where the
+specification gives its limit, and at fast, the corner of the largest currents. The logic's 67.0 uW is above the
+58.1 uW of the logic without power states (run J), for the wake island, the clock gate, the burst counters and the
+hold buffers that the flow adds on the inputs.
 
 The codes of the eight inputs are given in the table below (run J, extracted).
 
@@ -925,17 +937,22 @@ switch's BOTTOM, HOLD and PASS nodes remain at every corner, and at slow the dra
 lead BOTTOM at turn-off. The row is pending (SAR ADC macro on IHP SG13G2, section 5).
 
 The shortest benches of each block were also run at four corners that cross the sign-off corners' supply, temperature
-and passives (run C, drawn comparator core, schematic array and switch; not run again since the array and the switch
-were drawn). Every row was met there except the switch's stress margin, whose worst figure was -38.2 mV (ss, 1.08 V,
--40 C, bcs) with the schematic switch and the bench's own driver. The corners and figures are listed in SAR ADC macro on IHP SG13G2,
-section 3.
+and passives, with every drawn block extracted (run P, section 5.8). Every row was met there except the switch's
+stress margin, whose worst figure was -68.9 mV (ss, 1.08 V, -40 C, bcs).
 
 5.5 Logic
 ---------
 
 The logic's figures are given in the table below. The testbench and the reset test run the logic's RTL in Icarus
-around the real-number model with ideal parameters. The flow figures come from the kit's stock OpenROAD flow, timed on
-the routed layout with its extracted parasitics at the kit's slow and fast libraries.
+around the real-number model with ideal parameters, with the kit's Verilog model of the clock gate. The testbench
+covers normal and tester-mode frames, and the power states: PD asserted and released at several phases of a clock and
+between edges, a PD pulse shorter than a clock, START and BURST during WAKE, BURST and BLEN changes during a burst,
+RST_N during WAKE and during a burst, the clock stopped and restarted in SLEEP and in OFF, DONE's single clock at the
+end of a burst and after a PD in a DONE clock, and tester mode after a wake. The flow figures come from the kit's
+stock OpenROAD flow, timed on the routed layout with its extracted parasitics at the kit's slow and fast libraries.
+The power figures come from OpenSTA's report at the typical library with the switching activity of Icarus runs of
+1 MS/s conversions and of a sleep. The clock tree is built on the gated clock only, so the free clock reaches the
+five wake-island flip-flops and the gate without buffers.
 
 .. list-table::
    :header-rows: 1
@@ -947,50 +964,60 @@ the routed layout with its extracted parasitics at the kit's slow and fast libra
      - From
      - Run
    * - failed checks of the self-checking testbench
-     - 0 of 105593
+     - 0 of 121015
      - 0, at least 100 checks
      - model
-     - D
+     - K
    * - outputs unknown after reset
      - 0
      - 0
      - model
-     - D
-   * - worst setup slack
-     - 0.856 ns (slow)
+     - K
+   * - worst setup slack, clock gate's enable included
+     - 0.693 ns (slow)
      - 0
      - routed layout
-     - E
-   * - worst hold slack
-     - 0.136 ns (fast)
+     - K
+   * - worst hold slack, clock gate's enable included
+     - 0.099 ns (fast)
      - 0
      - routed layout
-     - E
+     - K
    * - routing and antenna violations
      - 0
      - 0
      - routed layout
-     - E
+     - K
    * - timing derate
      - 5 %
      - at least 5 %
      - routed layout
-     - E
-   * - flip-flops
-     - 31
+     - K
+   * - power at 1 MS/s, typical library
+     - 67.0 uW
      -
      - routed layout
-     - E
+     - K
+   * - power in SLEEP with the clock running, typical library
+     - 3.71 uW
+     - 3 uW (not met)
+     - routed layout
+     - K
+   * - flip-flops, of which five on the free clock
+     - 50, and one clock gate
+     -
+     - routed layout
+     - K
    * - die
-     - 125 um x 125 um
+     - 141.8 um x 141.8 um
      -
      - routed layout
-     - E
+     - K
    * - cell area
-     - 4006 um2
+     - 5917 um2
      -
      - routed layout
-     - E
+     - K
 
 5.6 Tester mode
 ---------------
@@ -1122,13 +1149,116 @@ The model's output spectrum for tt sample 1 of run J (SNDR 61.4 dB, SFDR 84.8 dB
    :alt: Model output spectrum, -0.5 dBFS sine, 4096 samples
    :width: 500px
 
-6 Power-down and wake-up
-========================
+5.8 Corners beyond sign-off
+---------------------------
 
-In power-down the analog blocks draw almost nothing, as the table below shows. The first row counts the currents of
-VDD, REFP and the IBIAS source together, with PD high, the clock running and a full-scale input applied, and was
-simulated at fast only, where the specification gives its limit. The other rows come from the bias cell's own
-bench.
+Each block's shortest benches were also run at four crossings of the specification's ranges that the sign-off corners
+leave out (run P): ff_hot_low (ff, 1.08 V, 105 C, bcs passives), ss_hot_low (ss, 1.08 V, 105 C, wcs), ff_wcs (ff,
+1.32 V, 105 C, wcs) and ss_bcs (ss, 1.08 V, -40 C, bcs). The smallest and largest figure over the three sign-off
+corners (run K) and over the four crossings are given in the table below. The converter, the offset, power, the
+burst, the tester, the model and the logic's figures were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - Min, sign-off
+     - Max, sign-off
+     - Min, crossings
+     - Max, crossings
+     - Unit
+   * - comparator decision time for 0.4 mV
+     - 2.64
+     - 5.91
+     - 2.61
+     - 6.09
+     - ns
+   * - comparator input-referred noise, .noise estimate
+     - 0.089
+     - 0.152
+     - 0.102
+     - 0.165
+     - mV
+   * - autozero loop phase margin
+     - 75.8
+     - 93.4
+     - 76.7
+     - 91.6
+     - deg
+   * - bias kick at a latch edge
+     - 0.70
+     - 1.54
+     - 0.84
+     - 1.34
+     - mV
+   * - power-down current of the analog blocks
+     - 0.745 (fast only)
+     - 0.745 (fast only)
+     - 0.0055
+     - 0.745
+     - uA
+   * - sampling switch on-resistance
+     - 164
+     - 410
+     - 156
+     - 860
+     - ohm
+   * - sampling switch stress margin below VDD
+     - -50.3
+     - -8.1
+     - -68.9
+     - -7.3
+     - mV
+   * - bias settled within 1 % after release
+     - 105
+     - 199
+     - 125
+     - 224
+     - ns
+   * - bias cell and IBIAS source current in power-down
+     - 0.0002
+     - 0.095
+     - 0.0002
+     - 0.095
+     - uA
+   * - DAC driver time constant
+     - 0.61
+     - 1.05
+     - 0.60
+     - 0.99
+     - ns
+   * - smallest gap in the end-of-sampling order
+     - 1.58
+     - 5.09
+     - 1.66
+     - 3.36
+     - ns
+   * - equalizer pulse width
+     - 5.17
+     - 15.5
+     - 5.21
+     - 10.7
+     - ns
+   * - gain-stage reset open before the latch
+     - 12.2
+     - 31.4
+     - 20.5
+     - 30.7
+     - ns
+
+Every row met its limit at the crossings except the sampling switch's stress margin, which is missed there as at slow
+(signoff/pending).
+
+6 Power-down, sleep and bursts
+==============================
+
+In power-down and in SLEEP the analog blocks draw almost nothing, as the table below shows. The first rows count the
+currents of VDD, REFP and the IBIAS source together. The power-down rows were simulated with PD high, the clock
+running and a full-scale input applied, at fast only, where the specification gives its limit. The burst rows come
+from the burst bench, which wakes the macro from SLEEP with a BURST edge and BLEN = 1 at a DC input of +0.262 V,
+converts twice and measures the currents after the macro has gone back to SLEEP. The bias rows come from the bias
+cell's own bench.
 
 .. list-table::
    :header-rows: 1
@@ -1142,14 +1272,70 @@ bench.
      - Limit
      - From
      - Run
-   * - power-down current of the analog blocks
+   * - power-down current of the analog blocks (fast only)
      -
      -
      - 0.745
      - uA
      - 5 at fast
      - extracted
-     - J
+     - K
+   * - DVDD current in power-down, output drivers and DAC inverters only (fast only)
+     -
+     -
+     - 0.584
+     - uA
+     -
+     - extracted
+     - K
+   * - analog current in SLEEP after a burst
+     - 0.0011
+     - 0.0073
+     - 0.729
+     - uA
+     - 5
+     - extracted
+     - K
+   * - logic power in SLEEP, clock running (tt only)
+     -
+     - 3.71
+     -
+     - uW
+     - 3 (not met)
+     - routed layout
+     - K
+   * - READY after PD falls
+     - 957.7
+     - 957.7
+     - 957.8
+     - ns
+     -
+     - extracted
+     - K
+   * - READY after BURST rises in SLEEP
+     - 958.7
+     - 958.7
+     - 958.8
+     - ns
+     -
+     - extracted
+     - K
+   * - first conversion after the wake against the second
+     - 0
+     - 0
+     - 0
+     - LSB
+     - 1
+     - extracted
+     - K
+   * - energy of a burst of 16 from SLEEP, with the logic
+     - 2.59
+     - 2.89
+     - 3.27
+     - nJ
+     -
+     - extracted, routed layout
+     - K
    * - bias cell and IBIAS source current in power-down
      - 0.0002
      - 0.0009
@@ -1157,7 +1343,7 @@ bench.
      - uA
      - 2
      - schematic
-     - J
+     - K
    * - bias settled within 1 % after release
      - 105
      - 153
@@ -1165,14 +1351,25 @@ bench.
      - ns
      - 300
      - schematic
-     - J
+     - K
 
-The logic's leakage from DVDD in power-down has not been simulated.
+The logic's own core runs in Icarus in every bench, so the DVDD current counts only the kit cells that the netlist
+holds around it (output drivers and the DACN inverters). The logic's power in SLEEP comes from the routed power
+report with the switching activity of an Icarus run of a sleep, and stands above its 3 uW budget (signoff/pending,
+failure note 39). Five flip-flops on the free clock take 3.30 uW of it in OpenSTA's count.
 
 After PD falls the IBIAS pin, which has risen to VDD while open, is pulled back down by the mirror, and the bias lines
 settle within 199 ns at slow. The phases restart with the clock, and both offset storages refresh in the first
-sampling phase. Every conversion of section 5.2 was started 1 us after PD fell, so a conversion started 1 us after
-release meets the linearity figures. A shorter wake-up has not been measured.
+sampling phase. READY rises at the twelfth rising edge after PD falls, and every conversion of section 5.2 was
+started by a START 1 us after PD fell, which the logic took at the next edge in every slot. The powerdown bench also
+releases PD with START rising at the same time. The conversion then started at the edge after READY rose, 83.3 ns
+after READY at fast.
+
+The energy of a burst of 16 counts one wake, the first conversion, fifteen conversions at the power of the second and
+the clock after the last DONE, each at its own analog power from the burst bench plus the logic's active power from
+the routed report. The logic's active power is also counted through the wake, which makes the figure an upper bound.
+The logic's reports are at typical and are used at every corner. Between bursts the macro then draws the SLEEP current
+above and the logic's sleep power.
 
 7 Integration notes
 ===================
@@ -1226,22 +1423,22 @@ below. The largest single draw is bit 9's bottom plates rising at the first bit 
      - fast
      - Unit
      - Run
-   * - REFP charge for bit 9's bottom plates of one array
+   * - REFP charge for bit 9's bottom plates of one array (dac_driver bench)
      - 1.77
      - 1.88
      - 1.65
      - pC
-     - M
-   * - REFP peak current into bit 9's bottom plates, through 50 ohm
+     - K
+   * - REFP peak current into bit 9's bottom plates, through 50 ohm (dac_driver bench)
      - 1.13
      - 0.78
      - 1.55
      - mA
-     - M
-   * - REFP mean current at 1 MS/s
-     - @@
-     - not run
-     - @@
+     - K
+   * - REFP mean current in back-to-back conversions at 1 MS/s (burst bench, second conversion)
+     - 6.61
+     - 7.04
+     - 6.22
      - uA
      - K
 
@@ -1249,7 +1446,39 @@ below. The largest single draw is bit 9's bottom plates rising at the first bit 
 ---------------
 
 VCM must be 0.55 V and is the level at which both offset storages refresh. It feeds the comparator only, and the
-benches drive it through 1 kohm. The inputs must be centred on the same 0.55 V. @@VCM
+benches drive it through 1 kohm. The inputs must be centred on the same 0.55 V. The comparator's VCM pin draws the
+charge of its input short and of the T-switches' middle nodes, which is given in the table below for a frame of a
+sampling phase and five bit cycles with full-scale residues, from benches/vcm_load.sp, which drives the extracted
+core with phase_gen and the bias as the resolve bench does and feeds VCM through 1 kohm (run M).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 8
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - VCM charge in the sampling phase
+     - 1.0
+     - 0.8
+     - 1.8
+     - fC
+     - M
+   * - VCM charge over the frame
+     - 3.7
+     - 3.0
+     - 8.7
+     - fC
+     - M
+   * - VCM peak current, either sign
+     - 9.4
+     - 9.6
+     - 20.8
+     - uA
+     - M
 
 7.4 Bias current
 ----------------
@@ -1406,6 +1635,51 @@ and on transistors (run J, section 5.6).
 
 The outputs are sg13g2_stdcell drivers in the DVDD domain, timed into 10 fF. DOUT changes only at the end of a normal
 conversion, so it can be read at any time between DONE and the end of the next conversion.
+
+7.8 Clock
+---------
+
+Every figure of this datasheet was simulated with a 12 MHz clock of 50 % duty and 1 ns edges, and the routed logic
+is timed at 83.333 ns only, with 0.69 ns of setup slack left at slow (section 5.5). A faster clock is therefore not
+covered by the logic's timing. Within a clock, phase_gen's delays set how short CLK's high phase may be. The
+gain-stage reset opens a fixed delay after the rising edge, and the gain stage then needs at least 5 ns of
+amplification before LATCH (project row phase_gen_reset_latch_gap). The high time that keeps those 5 ns at each corner
+follows from the gap measured at 41.7 ns, as given in the table below (phase_gen bench, run K).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 8 10
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - gain-stage reset open before the latch at a high time of 41.7 ns
+     - 24.0
+     - 12.2
+     - 31.4
+     - ns
+     - K
+   * - shortest CLK high time that leaves 5 ns
+     - 22.6
+     - 34.5
+     - 15.2
+     - ns
+     - K
+   * - shortest duty cycle at 12 MHz
+     - 27
+     - 41
+     - 18
+     - %
+     - K
+
+The low phase holds the latch's decision time (at most 5.9 ns for 0.4 mV at slow, section 5.3) and, at the end of
+clock 1, the end-of-sampling sequence of four edges at least 1 ns apart, both far shorter than the high phase's
+need. A clock of 40 % duty at slow therefore leaves too little amplification time. No lower clock frequency was
+simulated. phase_gen's gates are static, but the top plates and the offset storages float for the whole frame, and
+their leakage (the history drift of section 5.3) grows with the frame's length.
 
 8 Real-number model
 ===================
@@ -1584,9 +1858,9 @@ converts by the transfer of section 8.2, an input exactly on a threshold taking 
 ------------------------------
 
 Three parameter files are supplied in model/params, one for each corner of section 5.1: tt.params, slow.params and
-fast.params. Each was written by scripts/gen_model_params.py (``make params``) from a sign-off run of the model bench
-with five mismatch samples a corner (``signoff sim signoff/adc.toml model --corner tt,slow,fast --samples 5``), and
-is the parameter file of the sample with the lowest model SNDR at its corner. The comment lines at the top of each
+fast.params. Each was written by scripts/gen_model_params.py (``make params``) from the model bench's runs of run K,
+five mismatch samples a corner, copied to build/signoff/ci_37b07f4/spec, and is the parameter file of the sample with
+the lowest model SNDR at its corner. The comment lines at the top of each
 file name the run folder, the corner and the sample. The chosen samples are given in the table below.
 
 .. list-table::

@@ -10,7 +10,9 @@ stability, logic sequences and CPU time. A second reading of the plan added five
 mode, power-down and the offset measurement. A third reading, of the landed first cut probed node by node, added
 findings R10 to R14 on the offset bench, the history memory, stopped time steps, CPU time and tester mode. A
 fourth reading, of the drawn core and the measurement code, added R15 to R29. Of these, R15 to R27 and R29 are
-taken up below. R28 belongs to the drawn top level, which is not built yet. Each finding is kept below with the case that fails, its severity, the fix and the run that covers it. A row marked pending names the part that is not built yet.
+taken up below. R28 belongs to the drawn top level, which is not built yet. Each finding is kept below with the case
+that fails, its severity, the fix and the run that covers it. A row marked pending names the part that is not built
+yet.
 
 2 Findings
 ==========
@@ -205,8 +207,10 @@ The table below lists every finding of the three readings.
        at once through the frame flip-flops' reset pins, its release passes a two-flop synchroniser, and a wake
        counter holds READY low until the twelfth edge after PD falls. A START or BURST that comes before READY is
        remembered.
-     - The logic testbench's power-state cases (@@LOGIC); the converter at tt, slow and fast with START 1.0 us after
-       release (@@CONV); the powerdown bench's case with START at PD's release (@@PDSTART); the burst bench.
+     - The logic testbench's power-state cases (121015 checks, none failed, clean-clone CI of commit 37b07f4); the
+       converter at tt, slow and fast with START 1.0 us after release (SAMPLE 42.1 to 42.2 ns after START in every
+       slot, so START was taken at the next edge); the powerdown bench's case with START at PD's release (SAMPLE one
+       clock, 83.3 ns, after READY at fast); the burst bench.
    * - R22
      - The model stopped at time zero without a parameter file whose entries were documented nowhere, and inputs
        outside the pin range or tester frames outside the tester range passed silently.
@@ -215,7 +219,7 @@ The table below lists every finding of the three readings.
        model; the model bench writes one file a run, and model/params holds one file a corner, generated from the
        model bench's runs. The model warns on inputs outside 0.15 V to 0.95 V and on tester frames outside the
        tester range.
-     - tests/test_integrator.py, which brings the model up from section 8 alone (@@INTEG).
+     - tests/test_integrator.py, which brings the model up from section 8 alone (make unit in the same CI).
    * - R23
      - The integrator was not told the input pins' charge and source impedance, REFP's charge, the clock's limits,
        the pin domains or the digital pins' timing, and the sleep current left out DVDD.
@@ -257,4 +261,5 @@ The table below lists every finding of the three readings.
      - medium
      - The burst bench converts a burst of two from SLEEP at each corner, and the energy of a burst of 16 is
        computed from its currents and the logic's report.
-     - The burst bench at tt, slow and fast, its CPU minutes in the README (@@BURST).
+     - The burst bench at tt, slow and fast, its CPU minutes in the README (codes 683 and 683 at every corner in the
+       same CI, 0.0011 to 0.73 uA back in SLEEP).

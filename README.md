@@ -36,7 +36,7 @@ phase_gen, dac_driver and bias are simulated as schematics that carry their own 
 between cells (20 fF on each top plate, 10 fF on each bit line) are estimated in the sampling-network level of
 circuits/sar_adc.sp until the top level is drawn. The column From of each table names what the run simulated.
 
-Unless a table says otherwise, the figures below come from the clean-clone `.ci/run` of commit eba4f43
+Unless a table says otherwise, the figures below come from the clean-clone `.ci/run` of commit 37b07f4
 (2026-12-26), which runs `signoff run` on every configuration, and each is the worst of the corners at which its row
 is judged (tt, slow and fast unless noted). Power adds the analog deck on transistors to the routed logic's power
 report, made by OpenSTA from the switching activity of a 1 MS/s Icarus run of the logic.
@@ -113,8 +113,11 @@ extracted; the offset bench holds the extracted core and switches with the plate
 | comparator_loop | ≥ 60 deg | 75.8 deg | slow | extracted core | met |
 | converter_inl_tt | ≤ 1.0 LSB | 0.464 LSB | tt | all three extracted | met |
 | converter_inl | ≤ 2.0 LSB | 0.583 LSB | slow (tt 0.464, fast 0.571) | all three extracted | met |
-| power | ≤ 300 uW | 161.5 uW (analog 103.4, logic 58.1) | tt | all three extracted, routed logic | met |
-| powerdown_current | ≤ 5 uA | 0.745 uA | fast | all three extracted | met |
+| power | ≤ 300 uW | 170.5 uW (analog 103.5, logic 67.0) | tt | all three extracted, routed logic | met |
+| power_fast (project, stretch) | ≤ 300 uW | 192.7 uW (analog 125.7, logic 67.0) | fast | all three extracted, routed logic | met |
+| powerdown_current | ≤ 5 uA | 0.745 uA (DVDD 0.584 uA besides) | fast | all three extracted | met |
+| burst_first_second (project) | ≤ 1 LSB | 0 LSB (683 and 683) | all | all three extracted | met |
+| burst_sleep_current (project) | ≤ 5 uA | 0.729 uA | fast | all three extracted | met |
 | bias_kick (project) | ≤ 2 mV | 1.54 mV | fast | extracted core | met |
 | bias_wake (project) | ≤ 300 ns | 199 ns | slow | schematic | met |
 | bias_powerdown (project) | ≤ 2 uA | 0.095 uA | fast | schematic | met |
@@ -132,12 +135,13 @@ extracted; the offset bench holds the extracted core and switches with the plate
 | model_sfdr (5 samples, stretch) | ≥ 68 dB | 79.42 dB | fast | model, parameters from all three extracted | met |
 | model_agreement | ≤ 1 LSB | 0 LSB | tt | model and transistors, all three extracted | met |
 | logic_failures | 0 | 0 | tt | RTL in Icarus | met |
-| logic_checks | ≥ 100 | 105593 | tt | RTL in Icarus | met |
+| logic_checks | ≥ 100 | 121015 | tt | RTL in Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | tt | RTL in Icarus | met |
-| flow_setup | ≥ 0 ns | 0.856 ns | slow | routed | met |
-| flow_hold | ≥ 0 ns | 0.136 ns | fast | routed | met |
+| flow_setup | ≥ 0 ns | 0.693 ns | slow | routed | met |
+| flow_hold | ≥ 0 ns | 0.099 ns | fast | routed | met |
 | flow_violations | 0 | 0 | | routed | met |
 | flow_derate | ≥ 5% | 5% | | routed | met |
+| logic_sleep_power (project) | ≤ 3 uW | 3.71 uW | tt | routed | open |
 
 The offset bench samples through the macro's own bootstrapped switches, extracted, into the extracted core, and runs
 the three histories of real conversions. Its figures are given below, from 20 samples a corner. Every one of the 60
@@ -180,6 +184,14 @@ cells.
 | offset, gain error | -0.03 LSB, 2.33% | -0.28 LSB, 2.14% | -0.15 LSB, 2.53% |
 | integer codes from the best-fit line | 0.464 LSB | 0.583 LSB | 0.571 LSB |
 
+The mid-scale carry was measured on transistors at tt by `make midscale` (run of 2026-12-26 with the deck and
+circuits of commit 37b07f4, whose logic then differed only in cases of PD's release, folder build/midscale, not part
+of CI). Each of three rounds converts four inputs back to back around each
+threshold in one transient and narrows the threshold's bracket, to 0.04 LSB after the third round. The threshold from
+code 511 to 512 lies at -0.031 mV and that from 512 to 513 at +1.563 mV, so code 512 is 1.02 LSB wide (of 1.5625 mV),
+or 1.04 of the converter's own LSB with alpha at 0.9775. The first run of the search stopped in its second round on
+the trapezoidal rule, and the deck now runs on Gear (failure note 40).
+
 The real-number model in model/ runs the SAR logic's own RTL in Icarus. Its parameters come from block simulations
 at the run's corner and mismatch sample: each array's bit weights and gain alpha from an .ac run of the whole sampling
 network (extracted arrays and switches, the comparator's isolation-switch terminal and the estimated route), with
@@ -202,6 +214,17 @@ of the tester range, where the top plates reach 0.950 V and 0.061 V at tt. The l
 of a sampling-switch device in that frame is 1.207 V at tt, 1.096 V at slow and 1.327 V at fast, 6.6, 16.0 and 7.2 mV
 above VDD, from the edge kicks inside the switch that keep bootstrap_stress open (failure note 33).
 
+The logic now owns the analog blocks' power-down line PDA (PD or its sleep state), takes PD's release through a
+two-flop synchroniser, holds READY low until the twelfth edge after PD falls, and runs bursts of BLEN + 1 conversions
+after a BURST edge, after which it sleeps with its clock gated by the kit's sg13g2_lgcp_1 (datasheet section 4.2).
+In the converter bench READY rose 957.7 to 957.8 ns after PD fell and every slot's START, 1.0 us after PD's release,
+was taken at the next edge (SAMPLE 42.1 to 42.2 ns after START). The powerdown bench releases PD with START rising at
+once, and SAMPLE rose one clock (83.3 ns) after READY at fast. The burst bench wakes the macro from SLEEP with BLEN
+= 1 at +0.262 V: both conversions gave code 683 at every corner, READY rose 958.7 to 958.8 ns after BURST, and after
+the burst the analog blocks drew 0.0073 uA at tt, 0.0011 uA at slow and 0.729 uA at fast. With the routed logic's
+67.0 uW active, a burst of 16 from SLEEP takes 2.89 nJ at tt (2.59 at slow, 3.27 at fast). The logic's sleep power
+with the clock running is 3.71 uW, above the 3 uW budget (signoff/pending, failure note 39).
+
 The planted faults are listed below. Each is a patch in tests/faults/ that signoff applies to a copy of the project,
 and each was caught in the run named above.
 
@@ -209,16 +232,17 @@ and each was caught in the run named above.
 |---|---|---|
 | short_preamp_load | preamplifier loads entered as 1.05 um of rhigh in place of 10.5 um, in netlist and layout alike | comparator_noise, 0.932 mV at fast |
 | gate_bar_gap | gate contact bar of every transistor drawn 0.1 um above the active area | DRC of the comparator core (Gat.b) |
-| bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 25391 |
+| bit_index_off_by_one | SAR logic counts its bit index from 10 instead of 11 | logic_failures, 27410 |
+| pd_synchroniser_one_flop | the second flop of PD's synchroniser samples the PD pin in place of the first flop | logic_failures, 417 |
 | bit_lines_transposed | bit lines B8 and B7 of the N array transposed where the sampling network instantiates its cdac | model_sndr, 21.30 dB at slow |
 | cdac_unit_wrong_bit | one B4 unit's via to its bit line moved onto B3's line in the array's layout script | LVS of the array (B4 15 units, B3 9) |
 
 ## 3 Crossing corners
 
 Each block's shortest benches were run once more at the crossings that the specification's ranges allow beyond the
-three sign-off corners, by `make crossings` (signoff/adc.toml with the corners of mk/crossings.toml, drawn
-comparator core) at commit 6c2367b, before the array and the switch were drawn, so the array and the switch in these
-runs are schematics. They have not been run again since. The corners and the worst figure of each row are given below.
+three sign-off corners, by `make crossings` (signoff/adc.toml with the corners of mk/crossings.toml) on commit
+1616bb2, with the comparator core, the arrays and the switches extracted as in sign-off. The corners and the worst
+figure of each row are given below.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -229,41 +253,46 @@ runs are schematics. They have not been run again since. The corners and the wor
 
 | Row | Worst figure | At | Status |
 |---|---|---|---|
-| comparator_resolve | 7.90 ns | ss_hot_low | met |
-| comparator_noise | 0.162 mV | ff_hot_low | met |
-| comparator_loop | 73.4 deg | ss_bcs | met |
-| bias_kick | 1.52 mV | ff_wcs | met |
+| comparator_resolve | 6.09 ns | ss_hot_low | met |
+| comparator_noise | 0.165 mV | ff_hot_low | met |
+| comparator_loop | 76.7 deg | ss_bcs | met |
+| bias_kick | 1.34 mV | ff_hot_low | met |
 | bias_wake | 224 ns | ss_hot_low | met |
 | bias_powerdown | 0.095 uA | ff_wcs | met |
-| powerdown_current | 0.733 uA | ff_wcs | met |
-| bootstrap_ron | 253 ohm | ss_bcs | met |
-| bootstrap_stress | -38.2 mV | ss_bcs | missed, as at slow |
-| dac_driver_tau | 0.846 ns | ss_hot_low | met |
-| phase_gen rows | order 1.86 ns, EQ 5.21 ns, EQ gap 0.88 ns, reset hold 3.89 ns, reset gap 20.5 ns, no toggle | ff_hot_low, ff_wcs, ss_hot_low | met |
+| powerdown_current | 0.745 uA | ff_wcs | met |
+| bootstrap_ron | 860 ohm | ss_hot_low | met |
+| bootstrap_stress | -68.9 mV | ss_bcs | missed, as at slow |
+| dac_driver_tau | 0.989 ns | ss_hot_low | met |
+| phase_gen rows | order 1.66 ns, EQ 5.21 ns, EQ gap 0.88 ns, reset hold 3.89 ns, reset gap 20.5 ns, no toggle | ff_hot_low, ff_wcs, ss_hot_low | met |
 
-No block failed at these corners, so no crossing is kept as a row of its own.
+No block failed at these corners apart from the stress row, which is pending, so no crossing is kept as a row of its
+own. The sampling switch's on-resistance at ss_hot_low, 860 ohm, is the closest to its limit of any crossing figure.
 
 ## 4 Run time
 
-Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below, from the run named in
-section 2. The offset bench runs 20 samples a corner, and its figure is a sample's.
+Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below, from the clean-clone
+CI of commit 37b07f4 on this session's machine, an 8-core AMD EPYC at 2.6 GHz. It runs the decks that this commit
+left unchanged about 1.5 times slower than the machine of the earlier CI of commit eba4f43 (phase_gen 0.65 against
+0.4 minutes, an offset sample 6.8 to 9.7 against 4.9 to 5.2), and the converter took 35 to 38 minutes against 21 to
+22. The offset bench runs 20 samples a corner, and its figure is a sample's.
 
 | Bench | Minutes at tt | at slow | at fast |
 |---|---|---|---|
-| comparator_offset, a sample (extracted core and switch) | 4.9 | 5.0 | 5.2 |
+| comparator_offset, a sample (extracted core and switch) | 6.8 to 9.7 | 7.0 to 8.4 | 6.8 to 9.4 |
 | comparator_offset, a sample (schematic, earlier run) | 3.7 | | |
-| comparator_resolve | 0.4 | 0.5 | 0.4 |
+| comparator_resolve | 0.6 | 0.7 | 0.6 |
 | comparator_noise, comparator_loop | below 0.1 | below 0.1 | below 0.1 |
-| converter | 21.9 | 21.5 | 21.4 |
-| power | 6.9 | | |
-| powerdown | | | 0.5 |
+| converter | 38.1 | 35.4 | 37.2 |
+| power | 11.9 | | 11.5 |
+| powerdown, with the wake case | | | 2.6 |
+| burst | 6.7 | 6.5 | 6.5 |
 | bias | below 0.1 | below 0.1 | below 0.1 |
-| bootstrap_switch (ron and stress, phase_gen driving) | 4.5 | 4.4 | 4.6 |
-| phase_gen | 0.4 | 0.5 | 0.5 |
+| bootstrap_switch (ron and stress, phase_gen driving) | 7.1 | 7.4 | 7.3 |
+| phase_gen | 0.7 | 0.7 | 0.7 |
 | dac_driver | below 0.1 | below 0.1 | below 0.1 |
-| tester, two runs | 12.0 | 11.5 | 11.6 |
-| model, a sample (block runs and Icarus) | 1.5 to 2.4 | 1.5 to 2.4 | 1.3 to 1.7 |
-| model_agreement (block runs, converter deck and model) | 23.4 | | |
+| tester, two runs | 19.5 | 18.7 | 19.6 |
+| model, a sample (block runs and Icarus) | 1.9 to 3.5 | 2.0 to 3.5 | 2.1 to 2.9 |
+| model_agreement (block runs, converter deck and model) | 37.8 | | |
 | logic bench and reset test | below 0.1 | | |
 | flow bench (reads the routed result) | below 0.1 | | |
 | cdac_weights, comparator_core_loop, bootstrap_ron_drawn (block configurations) | below 0.1 | below 0.1 | below 0.1 |
@@ -272,16 +301,20 @@ The figures of the decks are wall-clock minutes of single-threaded runs, read fr
 log closed) while up to eight runs shared the 8 cores, so they slightly overstate the CPU time; the model's and
 model_agreement's are the CPU seconds that their scripts print. The schematic offset sample was timed alone in an
 earlier run (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets
-(1.5 CPU minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending.
+(1.5 CPU minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending. The
+burst bench takes 6.5 to 6.7 minutes a corner here, against the 2 minutes that the review expected, because its
+3.9 us transient holds a wake, two conversions and a stretch of sleep.
 
-The clean-clone `.ci/run` of commit eba4f43 took 83.4 minutes on 8 cores (`make test` in 5002 s) and 510 CPU
-minutes, the user and system time of the whole run; the limit is 90 minutes on 8 cores, and CI is cut at 120. Of the
-wall time, the specification's rows of signoff/adc.toml took 66 minutes, its planted faults 15.5, the three
-block configurations under a minute together, and `make` with the logic's flow about a minute. The offset samples
-alone take about 300 CPU minutes (60 samples of about 5), 38 minutes of the 8 cores, and signoff starts the three
-converter corners, model_agreement and power first, beside them. The clean-clone CI of commit 5ddf749 took 83.1
-minutes (`make test` in 4984 s) and 524 CPU minutes. That of commit 0096cb7 gave every figure of eba4f43 and ended
-FAIL only because comparator_offset, met there, still stood in signoff/pending (failure note 38).
+The clean-clone `.ci/run` of commit 37b07f4 passed (exit 0) in 132.9 minutes on this machine's 8 cores (`make
+test` in 7973 s) and 810 CPU minutes, the user and system time of the whole run. That is over the 90 minutes of the
+limit and over the 120 minutes after which CI is cut. Of the wall time, the specification's rows of signoff/adc.toml
+took 109 minutes, its planted faults 21 (the model rows that bit_lines_transposed reruns, two at a time, while the
+other three faults were done in seconds), and the three block configurations and `make` with the logic's flow about
+three minutes together. The tester's three runs, the project rows' longest, started last and set the end of the rows'
+phase, so the project rows now list tester_decisions, power_fast and the burst rows first. The earlier clean-clone
+CI of commit eba4f43 took 83.4 minutes and 510 CPU minutes on a faster machine; the same decks, repeated unchanged,
+account for most of the difference, and this commit's additions (the burst bench, power at fast, the wake in the
+tester's and power's runs, the powerdown bench's wake case) for about 40 CPU minutes here.
 
 ## 5 Checks not made here
 
@@ -291,8 +324,8 @@ rule set, which checks both, and the project writes no check that signoff makes,
 noise figures are .noise estimates, because ngspice has no periodic noise analysis.
 
 Every part of the specification is built. What is not met stands in signoff/pending with its reason: the
-project row bootstrap_stress, the architecture's CPU budgets of the offset sample and the converter, and the offset
-history drift at fast.
+project rows bootstrap_stress and logic_sleep_power, the architecture's CPU budgets of the offset sample and the
+converter, and the offset history drift at fast.
 The power of the logic counts no glitches, because its switching activity comes from a zero-delay Icarus run, and
 the model has no settling, tracking bandwidth or comparator memory.
 
@@ -302,10 +335,12 @@ The table below lists the make targets.
 
 | Target | Does |
 |---|---|
-| `make` | generates the DAC netlist, compiles the logic for co-simulation and the model's testbenches, draws the comparator core, the DAC array and the sampling switch into build/gds, and runs the logic through the OpenROAD flow into build/flow/sar_logic with its power report (about 70 s) |
+| `make` | generates the DAC netlist, compiles the logic for co-simulation and the model's testbenches, draws the comparator core, the DAC array and the sampling switch into build/gds, and runs the logic through the OpenROAD flow into build/flow/sar_logic with its active and sleep power reports and the Liberty views in flow/sar_logic (about 85 s) |
 | `make plots` | redraws the three layout pictures in doc/ from the GDS, and the datasheet's plots from a sign-off run folder (PLOT_RUN) and the model's sine record (MODEL_CODES); needs matplotlib |
 | `make convert` | converts the eight DC inputs at typical and prints their codes |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of mk/crossings.toml |
+| `make midscale` | finds the thresholds of codes 511 to 512 and 512 to 513 on transistors at typical from back-to-back conversions, and prints the width of code 512 (about 30 CPU minutes) |
+| `make params` | writes model/params/tt.params, slow.params and fast.params from the model bench's runs in a sign-off run folder (PARAMS_RUN) |
 | `make test` | runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what is missing, sets an empty HOME and runs `make test`.

@@ -572,3 +572,17 @@ converter deck does.
 Two runs of the deck on the configuration's Gear with the same 0.25 ns cap converted both of the second round's
 input sets through to their ends (`signoff sim mk/midscale.toml midscale --corner tt --at vfirst=-0.00125,0.00109375
 --at vstep=0.0003125`), so benches/midscale.sp now keeps Gear.
+
+## 41 CI over its time on this machine
+
+The clean-clone `.ci/run` of commit 37b07f4 passed with exit 0 and SIGNOFF OPEN on signoff/adc.toml (31 of 33 rows,
+the two failing rows pending, faults 4 of 4) and SIGNOFF PASS on the three block configurations, but it took 132.9
+minutes and 810 CPU minutes, over the 90-minute limit and over the 120 minutes after which CI is cut. The machine of
+this session runs the decks that the commit left unchanged about 1.5 times slower than the machine of the CI of
+commit eba4f43 (83.4 minutes, 510 CPU minutes): phase_gen takes 0.65 against 0.4 minutes and an offset sample 6.8
+to 9.7 against 4.9 to 5.2. The commit's own additions cost about 40 CPU minutes. The planted fault
+bit_lines_transposed reruns the 15 model runs two at a time, 21 minutes after the rows. The project rows now list the
+tester first so that its three runs of about 19 minutes start earlier; nothing else was changed for the time, and
+the next CI on this machine is expected to be cut. Bringing CI under 90 minutes here needs the offset sample and the
+converter deck, which together take about 600 of the 810 CPU minutes, near their architecture budgets (both in
+signoff/pending).
