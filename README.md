@@ -302,7 +302,7 @@ log closed) while up to eight runs shared the 8 cores, so they slightly overstat
 model_agreement's are the CPU seconds that their scripts print. The schematic offset sample was timed alone in an
 earlier run (two samples in 7.3 CPU minutes). The offset sample and the converter miss the architecture's budgets
 (1.5 CPU minutes an offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending. The
-burst bench takes 6.5 to 6.7 minutes a corner here, against the 2 minutes that the review expected, because its
+burst bench takes 6.5 to 6.7 minutes a corner here, against the architecture's estimate of about 2, because its
 3.9 us transient holds a wake, two conversions and a stretch of sleep.
 
 The clean-clone `.ci/run` of commit 37b07f4 passed (exit 0) in 132.9 minutes on this machine's 8 cores (`make
