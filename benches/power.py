@@ -9,11 +9,11 @@ power from the flow's report. Without that report no total is printed and
 the command fails, because an analog-only figure is not the macro's power.
 """
 
-import math
 import os
 import sys
 
 import deck
+import flow
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOGIC_REPORT = os.path.join(ROOT, "build", "flow", "sar_logic", "power.rpt")
@@ -25,17 +25,7 @@ def analog_power_uw(workdir):
 
 
 def logic_power_uw(path):
-    if not os.path.exists(path):
-        raise RuntimeError(f"no routed power report of the logic at {os.path.relpath(path, ROOT)}")
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields and fields[0] == "Total" and len(fields) >= 5:
-                power = 1e6 * float(fields[4])
-                if not (math.isfinite(power) and power > 0.0):
-                    raise RuntimeError(f"logic power of {fields[4]} W in {path}")
-                return power
-    raise RuntimeError(f"no Total line in {path}")
+    return flow.report_power(path)
 
 
 def main():

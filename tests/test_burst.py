@@ -37,9 +37,12 @@ def figures_text(**changes):
 
 
 def report(total_watts):
+    internal = 0.6 * float(total_watts)
+    switching = float(total_watts) - internal
     return ("Group                  Internal  Switching    Leakage      Total\n"
+            "                          Power      Power      Power      Power (Watts)\n"
             "----------------------------------------------------------------\n"
-            f"Total                  1.0e-06   1.0e-06    1.0e-09    {total_watts}  100.0%\n")
+            f"Total                  {internal:.6e}   {switching:.6e}    0.0e+00    {total_watts}  100.0%\n")
 
 
 class KnownAnswers(unittest.TestCase):
