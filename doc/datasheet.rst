@@ -1411,7 +1411,7 @@ MIM capacitors of 18 um x 18 um on VBN and 40 um x 40 um (about 2.4 pF) on VBP a
 REFP - REFN must be 0.8 V. Each DAC driver switches its array's bottom plates between REFP and REFN at every rising
 clock edge of a bit cycle, and the bottom plates must settle to 10 bits before the latch phase. The figures of section
 5 hold for REFP and REFN driven through 50 ohm from stiff sources. The load that REFP sees is given in the table
-below. The largest single draw is bit 9's bottom plates rising at the first bit cycle.
+below, from the dac_driver bench (driver schematic, array and switch extracted). The largest single draw is bit 9's bottom plates rising at the first bit cycle.
 
 .. list-table::
    :header-rows: 1
@@ -1487,7 +1487,7 @@ IBIAS must be a current of 10 uA sunk into the macro from a PMOS source at VDD. 
 the source collapses to its leakage and the pin rises to VDD. After release the mirror pulls the pin down and must
 charge the pad capacitance on the way, so the pin's capacitance sets the bias's wake time. The wake time (VBN, VBP and
 the tail current within 1 % of their final values after PD falls) and the pin's voltage at 10 uA are given in the
-table below. The pin voltage is the compliance that the source must leave. The bias must settle before the first
+table below, from the bias cell's schematic bench. The pin voltage is the compliance that the source must leave. The bias must settle before the first
 sampling phase, which starts twelve clocks (1.0 us) after PD falls. Up to 5 pF on the pin the bias settles within
 0.58 us at every corner. At 10 pF it takes 1.11 us at slow, longer than the wake.
 
@@ -1539,8 +1539,8 @@ Each input must stay within 0.15 V to 0.95 V, the range over which the sampling 
 input pin tracks its array through the bootstrapped switch for the sampling phase, about 1.6 clocks, and the top
 plate then holds the sample until the next sampling phase. The pin therefore draws the charge that moves its array's
 top plate from the last sample to the new input, and a small charge at the sampling instant when the switch opens.
-The loads below come from the sampling network alone, the two switches and arrays with the estimated wires, driven by
-phase_gen, with the DAC drivers holding mid-code and each pin driven through the source resistance named. The error is
+The loads below come from the sampling network alone, the two switches and arrays as extracted with the estimated
+wires between them, driven by the phase_gen schematic, with the DAC drivers holding mid-code and each pin driven through the source resistance named. The error is
 the difference of the held top plates after a full-scale step (-0.8 V to +0.8 V differential, each pin moving 0.8 V)
 from those of a run that held +0.8 V throughout, so the switch's pedestal cancels.
 
@@ -1644,7 +1644,7 @@ is timed at 83.333 ns only, with 0.69 ns of setup slack left at slow (section 5.
 covered by the logic's timing. Within a clock, phase_gen's delays set how short CLK's high phase may be. The
 gain-stage reset opens a fixed delay after the rising edge, and the gain stage then needs at least 5 ns of
 amplification before LATCH (project row phase_gen_reset_latch_gap). The high time that keeps those 5 ns at each corner
-follows from the gap measured at 41.7 ns, as given in the table below (phase_gen bench, run K).
+follows from the gap measured at 41.7 ns, as given in the table below (phase_gen bench on the schematic, run K).
 
 .. list-table::
    :header-rows: 1

@@ -184,7 +184,8 @@ cells.
 | offset, gain error | -0.03 LSB, 2.33% | -0.28 LSB, 2.14% | -0.15 LSB, 2.53% |
 | integer codes from the best-fit line | 0.464 LSB | 0.583 LSB | 0.571 LSB |
 
-The mid-scale carry was measured on transistors at tt by `make midscale` (run of 2026-12-26 with the deck and
+The mid-scale carry was measured on transistors at tt, with the core, the arrays and the switches extracted and the
+other blocks as schematics, by `make midscale` (run of 2026-12-26 with the deck and
 circuits of commit 37b07f4, whose logic then differed only in cases of PD's release, folder build/midscale, not part
 of CI). Each of three rounds converts four inputs back to back around each
 threshold in one transient and narrows the threshold's bracket, to 0.04 LSB after the third round. The threshold from
