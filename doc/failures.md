@@ -586,3 +586,20 @@ tester first so that its three runs of about 19 minutes start earlier; nothing e
 the next CI on this machine is expected to be cut. Bringing CI under 90 minutes here needs the offset sample and the
 converter deck, which together take about 600 of the 810 CPU minutes, near their architecture budgets (both in
 signoff/pending).
+
+## 42 Two slips of the first burst logic, caught by the logic testbench
+
+The first cut of rtl/sar_logic.sv failed 40 of the logic testbench's 121015 checks. A START seen at the second rising
+edge after PD fell was taken, while a BURST there was ignored as the datasheet says, because the START term of the
+remembered request did not look at the synchroniser's second stage. And a PD in SLEEP that exactly one rising edge
+saw woke the logic one edge late and started a conversion that nobody asked for, because the sleep state was cleared
+only by that second stage, after the first gated edge had already found the logic asleep and inferred a START. The
+fix guards the remembered START with the second stage and clears the sleep state from the first stage as well; the
+testbench then gave 0 failures, and the one-flop synchroniser of the second planted logic fault gives 417.
+
+## 43 The power deck stopped on Gear after the wake was added
+
+With the wake after reset, the power deck's first run at tt stopped on a time step too small at 5.375 us on the
+configuration's Gear rule. The power, tester and powerdown decks now run on the trapezoidal rule, as the converter
+deck does since failure note 37, and their runs at tt and fast went through; in the clean-clone CI of commit 37b07f4
+all of their runs at every corner ran through.
