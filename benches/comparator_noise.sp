@@ -1,4 +1,4 @@
-* comparator_noise: input-referred noise with sampled storage noise (.noise estimate)
+* comparator_noise: input-referred noise estimate from .noise
 
 * ============================================================================
 * Parameters

@@ -6,9 +6,10 @@ SAR ADC macro on IHP SG13G2: datasheet
 ==========================
 
 The macro is a 10-bit, 1 MS/s fully differential successive-approximation ADC for an industrial sensor interface. It
-converts a 1.6 Vpp differential input at a 0.55 V common mode against a 0.8 V reference in twelve cycles of a 12 MHz
-clock, and sleeps between bursts. It is built from sg13_lv devices only and runs from 1.08 V to 1.32 V over
--40 C to 105 C.
+converts a differential input at a 0.55 V common mode against a 0.8 V reference in twelve cycles of a 12 MHz clock,
+and sleeps between bursts. Its codes reach 0 and 1023 at plus and minus alpha times the reference, about 0.78 V
+(section 7.5), so a 1.6 Vpp input clips at both ends. It is built from sg13_lv devices only and runs from 1.08 V to
+1.32 V over -40 C to 105 C.
 
 The comparator carries the design. A resistively loaded NMOS preamplifier stores its own offset on its output
 capacitors and drives a latch whose gain stage amplifies during preamplification and cancels its own offset by input
@@ -126,7 +127,8 @@ to TC0 and DOUT[9:0] as DOUT9 to DOUT0.
    * - VINP, VINN
      - input
      - analog
-     - Differential input, 0.15 V to 0.95 V on each pin.
+     - Differential input, 0.15 V to 0.95 V on each pin. The codes saturate beyond plus and minus alpha * Vref
+       (section 7.5).
    * - VCM
      - input
      - analog
@@ -665,7 +667,8 @@ section 5.7.
 The comparator's figures are given in the table below. The bias kick row is the project's own. The offset is the
 threshold at the tenth decision after autozero, sampled through the macro's own switches after real conversion
 histories, for 20 mismatch samples a corner. The noise is an estimate from .noise, because ngspice has no periodic
-noise analysis, and includes the sampled noise of the storage capacitors.
+noise analysis. Of the noise stored on Cof it counts the noise at the gain-stage inputs and the kT/C of Cof, but not
+the preamplifier's own noise sampled onto Cof.
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,10 @@
 # SAR ADC macro on IHP SG13G2
 
 A 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro for an industrial sensor interface. It
-converts a 1.6 Vpp differential input at a 0.55 V common mode against a 0.8 V reference from a 12 MHz clock, in
-twelve clocks a conversion, and sleeps between bursts. It uses sg13_lv devices only and runs from 1.08 V to 1.32 V
-over -40 C to 105 C.
+converts a differential input at a 0.55 V common mode against a 0.8 V reference from a 12 MHz clock, in twelve clocks
+a conversion, and sleeps between bursts. Its codes reach 0 and 1023 at plus and minus alpha times the reference, about
+0.78 V, where alpha is the gain that the top-plate parasitic leaves the DAC (datasheet, section 7.5), so a 1.6 Vpp
+input clips at both ends. It uses sg13_lv devices only and runs from 1.08 V to 1.32 V over -40 C to 105 C.
 
 The comparator carries the design. A resistively loaded NMOS preamplifier stores its own offset on its output
 capacitors, and drives a latch whose gain stage amplifies during preamplification and cancels its own offset by
@@ -322,7 +323,9 @@ tester's and power's runs, the powerdown bench's wake case) for about 40 CPU min
 The specification asks for the kit's latch-up rule LU.b and the wide-line spacings of Metal1 to Metal5 and TopMetal2
 to be measured by a script of the project's own as well. The sign-off DRC runs the kit's KLayout deck with its maximal
 rule set, which checks both, and the project writes no check that signoff makes, so no such script exists. The
-noise figures are .noise estimates, because ngspice has no periodic noise analysis.
+noise figures are .noise estimates, because ngspice has no periodic noise analysis. Of the noise stored on Cof, the
+comparator_noise figure counts the noise at the gain-stage inputs and the kT/C of Cof, but not the preamplifier's own
+noise sampled onto Cof (datasheet, section 5.3).
 
 Every part of the specification is built. What is not met stands in signoff/pending with its reason: the
 project rows bootstrap_stress and logic_sleep_power, the architecture's CPU budgets of the offset sample and the
