@@ -120,7 +120,13 @@ CCMP     cmp_out 0 10f
 * and the 0.25 ns cap, model_agreement's inputs stopped at 3.54 us at tt on
 * a time step too small, and trap ran them through with the same eight
 * codes as Gear at a 0.2 ns cap, in 19 % less CPU time (failure note 37).
-.option xtrtol=7 rshunt=1e12 method=trap
+* The relative tolerance is ngspice's default of 1e-3 in place of the
+* configuration's 1e-4, which the offset, noise, tester and burst benches
+* keep. Here it cuts the Newton iterations a time point from
+* 4.1 to 2.9 and the CPU time by 40 %, the time-step cap unchanged; in the
+* offset frame it moves the gain stage's input-referred differential by
+* about 9 uV, under a hundredth of an LSB (failure note 44).
+.option xtrtol=7 rshunt=1e12 method=trap reltol=1e-3
 
 * ============================================================================
 * Control

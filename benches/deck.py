@@ -105,9 +105,14 @@ def run(source, name, workdir, needed, params=None, settings=None, echo=None, fu
 
     echo, a compiled pattern, picks lines of the output to print as they are.
     """
+    return run_text(compose(source, name, params, settings, functions), name, workdir, needed, echo)
+
+
+def run_text(text, name, workdir, needed, echo=None):
+    """Runs the deck text as NAME.sp in workdir and returns its figures."""
     deck = os.path.join(workdir, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(compose(source, name, params, settings, functions))
+        handle.write(text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
@@ -122,3 +127,67 @@ def run(source, name, workdir, needed, params=None, settings=None, echo=None, fu
     if reason:
         raise DeckError(f"{name} is void, {reason}, see {name}.log")
     return require(parse_figures(result.stdout), needed, name)
+
+
+# ============================================================================
+# Snapshots
+# ============================================================================
+
+# Frames that share their start are not all simulated from zero. ngspice's
+# snsave writes the whole state of a paused transient (node voltages, the
+# devices' charges, the integration history and the pending breakpoints),
+# and snload reads the same circuit again in a fresh run, here with other
+# parameter values, and puts that state back, so that resume goes on as the
+# first run would have. The changed parameters must leave every source as
+# it was up to the snapshot; the header's seed gives every run the same
+# mismatch sample.
+#
+# snload sets the devices up at ngspice's default 27 C before it restores
+# the run's temperature with the rest of the state, and resume does not set
+# them up again, so a circuit for snload carries a temperature anchor, the
+# resistor model TEMPERATURE_MODEL, whose altermod after snload makes
+# ngspice set every device up at the restored temperature.
+
+TEMPERATURE_MODEL = "rtemp"
+
+CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+END = re.compile(r"^\.end\s*\Z", re.MULTILINE | re.IGNORECASE)
+
+
+def compose_circuit(source, title, params=None, functions=None):
+    """compose() without the body's control block: a circuit for snload."""
+    text, count = CONTROL.subn("", compose(source, title, params, functions=functions))
+    if count > 1:
+        raise DeckError(f"{source}: more than one control block")
+    if not END.search(text):
+        raise DeckError(f"{source}: no .end on the last line")
+    if not re.search(rf"^\.model\s+{TEMPERATURE_MODEL}\s+r\b", text, re.MULTILINE | re.IGNORECASE):
+        raise DeckError(f"{source}: no temperature anchor .model {TEMPERATURE_MODEL} r")
+    return text
+
+
+def with_control(circuit, lines):
+    """The circuit with a control block of these lines before its .end."""
+    return END.sub("", circuit) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def resume_script(title, circuit_file, snapshot, lines):
+    """A deck of control lines alone: snload reads the circuit file into the
+    state of the snapshot, and the lines, which resume the transient, follow.
+
+    The deck's own empty circuit is removed first, as snload refuses to load
+    beside another circuit, the temperature anchor's altermod sets the
+    devices up at the restored temperature, and quit ends the run before
+    ngspice looks for an analysis of that empty circuit.
+    """
+    return "\n".join([f"* {title}", ".control", "set num_threads=1", "remcirc",
+                      f"snload {circuit_file} {snapshot}",
+                      f"altermod {TEMPERATURE_MODEL} tc1 = 0"] + list(lines)
+                     + ["quit 0", ".endc", ".end"]) + "\n"
+
+
+def write(workdir, name, text):
+    """Writes text to NAME in workdir and returns the file's name there."""
+    with open(os.path.join(workdir, name), "w") as handle:
+        handle.write(text)
+    return name

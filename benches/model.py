@@ -165,14 +165,62 @@ def search_threshold(frame, resolution=RESOLUTION, first_step=FIRST_STEP, max_fr
         test(target)
 
 
+# Frame times of benches/model_offset.sp. The test value reaches the bottom
+# plates at clock 5, 421.7 ns, so the first frame is saved at 415 ns and the
+# others go on from there. The fourth latch edge falls near 463 ns, and DEC
+# is read before clock 6, as the logic reads it.
+T_TEST = "415n"
+T_LATCH_FROM = "440n"
+T_READ = "504n"
+T_STOP = "505n"
+
+# Largest time step. A step of about 1 ns that starts just before a logic
+# edge inside phase_gen or the comparator can throw Newton's iterate to
+# thousands of volts, where the kit's PSP model returns NaN (failure note 26).
+T_MAX = "0.25n"
+
+
+def frame_figures():
+    """Control lines: end check, then plates, gain stage and DEC."""
+    return [f"if vecmax(time) lt {T_STOP}",
+            '  echo "frame stopped before its end"',
+            "  quit 1",
+            "end",
+            "let vh = 0.5*v(vdd)[length(time)-1]",
+            f"meas tran tlat  when v(latch)=vh rise=1 td={T_LATCH_FROM}",
+            f"meas tran level find v(dec) at={T_READ}",
+            "let plates = v(topp) - v(topn)",
+            "let stage = v(xdut.yp) - v(xdut.yn)",
+            "meas tran plate_v find plates at=tlat",
+            "meas tran stage_v find stage at=tlat",
+            "let decision = level gt vh",
+            "print plate_v stage_v decision"]
+
+
 def offset_frame(workdir):
+    """frame(vtest) for search_threshold: the first frame runs from zero and
+    is saved before the test value, and later ones resume from there."""
     count = 0
 
     def frame(vtest):
         nonlocal count
         count += 1
-        figures = deck.run("benches/model_offset.sp", f"offset_frame_{count}", workdir,
-                           ["plate_v", "stage_v", "decision"], {"vtest": vtest})
+        name = f"offset_frame_{count}"
+        circuit = deck.compose_circuit("benches/model_offset.sp", name, {"vtest": vtest})
+        if count == 1:
+            lines = ["set num_threads=1", "set numdgt=10",
+                     "save v(topp) v(topn) v(xdut.yp) v(xdut.yn) v(latch) v(dec) v(vdd)",
+                     f"stop when time > {T_TEST}",
+                     f"tran 1n {T_STOP} 0 {T_MAX}",
+                     "snsave test.snap",
+                     "delete all",
+                     "resume"] + frame_figures()
+            text = deck.with_control(circuit, lines)
+        else:
+            circuit_file = deck.write(workdir, f"{name}_circuit.sp", circuit)
+            text = deck.resume_script(name, circuit_file, "test.snap",
+                                      ["set numdgt=10", "resume"] + frame_figures())
+        figures = deck.run_text(text, name, workdir, ["plate_v", "stage_v", "decision"])
         print(f"# offset frame {count}: vtest {vtest * 1e3:+.4f} mV, plates "
               f"{figures['plate_v'] * 1e3:+.4f} mV, gain stage {figures['stage_v'] * 1e3:+.2f} mV, "
               f"DEC {int(figures['decision'])}")

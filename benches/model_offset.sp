@@ -1,5 +1,8 @@
 * model_offset: one decision frame of the comparator's threshold search
 
+* The circuit of one frame. benches/model.py runs the first frame from zero
+* and the others from its snapshot before the test value (benches/deck.py).
+
 * ============================================================================
 * Parameters
 * ============================================================================
@@ -76,6 +79,13 @@ CTOPN    topn   botn {ctop}
 * DUT
 * ============================================================================
 
+* Temperature anchor of the snapshots. snload sets every device up at 27 C
+* before it restores a saved transient, and an altermod of this model, a
+* resistor with both ends on VSS, makes ngspice set them up again at the
+* run's temperature (benches/deck.py).
+RTEMP    vss    vss    1k  rtemp
+.model   rtemp  r(tc1=0)
+
 XBIAS    ibias vbn vbp pd vdd vss bias
 XPHASE   clk sample conv pd az az_b short short_b trk trk_b iso iso_b eq eq_b
 +        grst grst_b latch latch_b vdd vss phase_gen
@@ -84,43 +94,5 @@ XSWN     inn topn trk trk_b vdd vss bootstrap_switch
 XDUT     topp topn vcm dec az az_b short short_b iso iso_b eq eq_b grst grst_b
 +        latch latch_b vbn vbp pd vdd vss comparator_core
 CDEC     dec    0  5f
-
-* ============================================================================
-* Control
-* ============================================================================
-
-.control
-set num_threads=1
-set numdgt=10
-save v(topp) v(topn) v(xdut.yp) v(xdut.yn) v(latch) v(dec) v(vdd)
-
-* The fourth latch edge falls near 463 ns. DEC is read before clock 6, as
-* the logic reads it.
-set tlfrom = 440n
-set tread  = 504n
-set tstop  = 505n
-
-* Largest time step. A step of about 1 ns that starts just before a logic
-* edge inside phase_gen or the comparator can throw Newton's iterate to
-* thousands of volts, where the kit's PSP model returns NaN (failure note 26).
-set tmax   = 0.25n
-
-tran 1n $tstop 0 $tmax
-if vecmax(time) lt $tstop
-  echo "frame stopped before its end"
-  quit 1
-end
-
-meas tran vsup  find v(vdd) at=1n
-let vh = 0.5*vsup
-meas tran tlat  when v(latch)=vh rise=1 td=$tlfrom
-meas tran level find v(dec) at=$tread
-let plates = v(topp) - v(topn)
-let stage = v(xdut.yp) - v(xdut.yn)
-meas tran plate_v find plates at=tlat
-meas tran stage_v find stage at=tlat
-let decision = level gt vh
-print plate_v stage_v decision
-.endc
 
 .end

@@ -79,7 +79,8 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start
 * matrix. The trapezoidal rule replaces the configuration's Gear as in the
 * converter bench: with Gear the run stopped at tt on a time step too small
 * at 5.375 us, at the first bit edge of the fifth frame (failure note 37).
-.option xtrtol=7 rshunt=1e12 method=trap
+* The relative tolerance is the converter bench's 1e-3 (failure note 44).
+.option xtrtol=7 rshunt=1e12 method=trap reltol=1e-3
 
 * ============================================================================
 * Control

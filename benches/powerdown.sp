@@ -79,7 +79,8 @@ XADC     vinp vinn vcm refp refn ibias clk rst_n pd start
 * gives each floating MIM node of the array a path to ground for the
 * matrix. The wake and the first frame run on the trapezoidal rule of the
 * converter bench (failure note 37).
-.option xtrtol=7 rshunt=1e12 method=trap
+* The relative tolerance is the converter bench's 1e-3 (failure note 44).
+.option xtrtol=7 rshunt=1e12 method=trap reltol=1e-3
 
 * ============================================================================
 * Control

@@ -141,7 +141,7 @@ def read_offsets(spec_dir, values):
             raise PlotError(f"{bench}: no {corner}_sample_N folder")
         if found != list(range(1, len(found) + 1)):
             raise PlotError(f"{bench}: {corner} samples are numbered {found}, not 1 to {len(found)}")
-        samples = [read_offset_log(os.path.join(bench, f"{corner}_sample_{n}", "run.log"))
+        samples = [read_offset_log(os.path.join(bench, f"{corner}_sample_{n}", "command.log"))
                    for n in found]
         offsets[corner] = (samples, (min(band), max(band)))
     return offsets

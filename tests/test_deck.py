@@ -56,7 +56,11 @@ class Figures(unittest.TestCase):
                 deck.require(figures, ["good", name], "bench")
 
 
-class Compose(unittest.TestCase):
+class BenchSource(unittest.TestCase):
+    """A bench deck of the text BENCH in a folder with its own header and netlist."""
+
+    BENCH = ""
+
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
@@ -68,7 +72,11 @@ class Compose(unittest.TestCase):
         self.addCleanup(patcher.stop)
         self.source = os.path.join(self.folder, "bench.sp")
         with open(self.source, "w") as handle:
-            handle.write("* bench title\n.include circuits/sar_adc.sp\n.param vtest = 0\n.end\n")
+            handle.write(self.BENCH)
+
+
+class Compose(BenchSource):
+    BENCH = "* bench title\n.include circuits/sar_adc.sp\n.param vtest = 0\n.end\n"
 
     def test_params_and_settings(self):
         text = deck.compose(self.source, "frame 1", {"vtest": 0.5e-3}, {"stage": 2})
@@ -96,3 +104,42 @@ class Compose(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Snapshots(BenchSource):
+    BENCH = ("* bench title\n.param vtest = 0\nR1 a 0 1k\nRTEMP 0 0 1k rtemp\n.model rtemp r(tc1=0)\n"
+             ".control\ntran 1n 10n\n.endc\n\n.end\n")
+
+    def test_circuit_has_no_control(self):
+        text = deck.compose_circuit(self.source, "frame 2", {"vtest": 1e-4})
+        self.assertNotIn(".control", text)
+        self.assertNotIn("tran", text)
+        self.assertIn(".param vtest = 0.0001", text.splitlines())
+        self.assertTrue(text.rstrip().endswith(".end"))
+
+    def test_control_before_end(self):
+        circuit = deck.compose_circuit(self.source, "frame 1")
+        lines = deck.with_control(circuit, ["tran 1n 5n", "print v(a)"]).splitlines()
+        self.assertEqual(lines[-4:], ["tran 1n 5n", "print v(a)", ".endc", ".end"])
+        self.assertEqual(lines.count(".end"), 1)
+        self.assertEqual(lines.count(".control"), 1)
+
+    def test_resume_script_loads_then_quits(self):
+        lines = deck.resume_script("frame 3", "circuit_3.sp", "test.snap", ["resume"]).splitlines()
+        self.assertEqual(lines[0], "* frame 3")
+        self.assertLess(lines.index("remcirc"), lines.index("snload circuit_3.sp test.snap"))
+        self.assertLess(lines.index("snload circuit_3.sp test.snap"), lines.index("altermod rtemp tc1 = 0"))
+        self.assertLess(lines.index("altermod rtemp tc1 = 0"), lines.index("resume"))
+        self.assertEqual(lines[-3:], ["quit 0", ".endc", ".end"])
+
+    def test_circuit_without_temperature_anchor_is_refused(self):
+        with open(self.source, "w") as handle:
+            handle.write("* bench\nR1 a 0 1k\n.end\n")
+        with self.assertRaises(deck.DeckError):
+            deck.compose_circuit(self.source, "frame")
+
+    def test_two_control_blocks_are_refused(self):
+        with open(self.source, "a") as handle:
+            handle.write(".control\nop\n.endc\n.end\n")
+        with self.assertRaises(deck.DeckError):
+            deck.compose_circuit(self.source, "frame")

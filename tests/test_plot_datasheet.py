@@ -42,7 +42,7 @@ class RunFolder(unittest.TestCase):
     def write_log(self, corner, number, text):
         folder = os.path.join(self.spec, "comparator_offset", f"{corner}_sample_{number}")
         os.makedirs(folder, exist_ok=True)
-        with open(os.path.join(folder, "run.log"), "w") as handle:
+        with open(os.path.join(folder, "command.log"), "w") as handle:
             handle.write(text)
 
     def values(self):
@@ -133,8 +133,8 @@ class BadInput(RunFolder):
         self.assertFails(plot_datasheet.read_offsets, "numbered [1, 3]")
 
     def test_missing_log(self):
-        os.remove(os.path.join(self.spec, "comparator_offset", "tt_sample_3", "run.log"))
-        self.assertFails(plot_datasheet.read_offsets, "run.log")
+        os.remove(os.path.join(self.spec, "comparator_offset", "tt_sample_3", "command.log"))
+        self.assertFails(plot_datasheet.read_offsets, "command.log")
 
     def test_missing_model_record(self):
         with self.assertRaises(plot_datasheet.PlotError):

@@ -603,3 +603,67 @@ With the wake after reset, the power deck's first run at tt stopped on a time st
 configuration's Gear rule. The power, tester and powerdown decks now run on the trapezoidal rule, as the converter
 deck does since failure note 37, and their runs at tt and fast went through; in the clean-clone CI of commit 37b07f4
 all of their runs at every corner ran through.
+
+## 44 CI cut at 120 minutes on a slower machine
+
+The clean-clone CI of commit 42ab32e ran 3 h 47 min and 1443 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, and the
+CI of that commit on record was cut at 7200 s. The converter deck at tt, slow and fast and model_agreement ran past
+their 45-minute time-outs and the tester at tt past its 30 minutes. The decks themselves were unchanged; this machine runs
+them about 1.8 times slower than the one of note 41 (an offset sample 15.6 to 16.6 minutes with eight runs at once,
+against 6.8 to 9.7). The 60 offset samples took 984 of the CPU minutes, and the load of the PSP model set every
+frame: an offset frame alone took 93 s here, 78 s of it in device evaluation, for 25 611 Newton iterations.
+
+Looser settings of the offset frame were run on tt sample 1 (one frame, `ngspice -b` on the deck that signoff
+wrote). None is kept:
+
+| Setting of the frame | Newton iterations | Time points | Gain stage at the tenth latch edge |
+|---|---|---|---|
+| trap, reltol 1e-4, cap 0.15 ns (the bench) | 25 611 | 7 741 | +1.759 mV |
+| cap 1 ns | 18 611 | 3 014 | +1.737 mV |
+| reltol 3e-4 | 21 165 | 7 008 | +2.295 mV |
+| reltol 1e-3 | 18 706 | 6 672 | +2.786 mV |
+| reltol 1e-3, cap 0.5 ns | stopped at 464 ns | | |
+
+The frames of a sample share their start: the three histories differ only from the first residue at 150 ns, and
+the slope and decision frames of a history only from the test value at 921.7 ns. ngspice's snsave writes the whole
+state of a paused transient, and snload reads the circuit again, with new parameter values, into that state, so that
+resume continues as the first run would have. A run from a snapshot at 900 ns gave the gain stage's differential of
+the uninterrupted run to all seven printed digits (+1.758759 mV), and one with the test value changed after the
+snapshot that of an uninterrupted run with that value (+58.60761 mV). The offset bench is now a command,
+benches/comparator_offset.py: the first frame runs from zero and is saved at 145 ns and 915 ns, the other two
+histories go on from 145 ns, and the slope and decision frames from 915 ns. `signoff sim signoff/adc.toml
+comparator_offset --corner tt --samples 2` gave sample 2's figures of the CI of 42ab32e to six digits (offset
+-0.150668 mV) and sample 1's within 0.03 uV, in 285 CPU s a sample, two at once (frames of 91, 8, 84, 86, 8 and 8 s),
+against about 560 s for six whole frames alone. The first runs at slow and fast then failed:
+slow sample 1 gave a negative gain-stage slope and fast sample 1 an offset of 1.73 mV, and the model's search found no
+bracket. snload sets every device up at ngspice's default 27 C before it restores the saved state, which holds the
+run's temperature, and resume does not set them up again, so at tt alone the restored devices were right. An
+altermod of any model while time is past zero makes ngspice set every device up at the circuit's temperature, so the
+two frame circuits now carry a temperature anchor, a resistor model on a resistor with both ends on VSS, which the
+resumed runs alter to its own value after snload. The slope frame of slow sample 1 resumed that way gave the
+uninterrupted run's gain stage (+71.42790 mV). The model's threshold search goes on in the same way from a snapshot
+at 415 ns: its frames after the first take 8 s in place of about 45, and a model sample 80 to 89 CPU s in place of
+271 to 443 with eight runs at once, with the same thresholds (0.0172 and -0.1134 mV against -0.1136 mV).
+
+The whole-macro decks co-simulate the logic through d_cosim, which snsave refuses. The first of the converter's
+eight slots (2.76 us at tt) was run with other settings, four runs at once:
+
+| Setting of the slot | CPU s | Newton iterations | Time points | Code |
+|---|---|---|---|---|
+| trap, reltol 1e-4, cap 0.25 ns (the bench) | 423 | 58 423 | 14 233 | 14 |
+| cap 0.5 ns | 400 | 53 312 | 9 348 | 14 |
+| reltol 1e-3 | 255 | 33 902 | 11 788 | 14 |
+| reltol 1e-3, cap 0.5 ns | 189 | 25 198 | 6 456 | 14 |
+
+The cap, which note 26 set against the NaN of the PSP model, stays at 0.25 ns. With reltol 1e-3 the whole
+converter deck (`signoff sim signoff/adc.toml converter tester power burst powerdown --corner tt,slow,fast`) gave
+the eight codes of the CI of commit 37b07f4 at tt and slow and one code more at fast for -0.3258 V (298 against 297,
+0.417 LSB from the best-fit line against 0.571), in 33 to 38 minutes with 15 runs on the 8 cores; power and
+powerdown moved by 0.2 % and 0.005 %. The same run failed the tester at fast with two wrong CMP_OUT signs in the
+frames of the converted codes, where the residue is a fraction of an LSB and the two runs of the bench must decide
+alike; at reltol 3e-4 the tester's second run at fast stopped on a time step too small at 3.46 us. The burst deck's
+analog power figures moved by up to 6 % at 1e-3. A whole offset sample at 1e-3 (tt sample 1)
+moved the gain stage's slope by 7 % and the history drift from 0.0178 to 0.0114 mV. So only the converter, power and
+powerdown decks take ngspice's default relative tolerance of 1e-3; the tester, burst, offset, noise, resolve and
+block benches keep the configuration's 1e-4. The time-outs of the converter and model_agreement are now 60 minutes
+and the tester's 45, for a machine as slow as this one.
