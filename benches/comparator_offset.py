@@ -2,21 +2,12 @@
 # ----------------------------------------------------------------------------
 # comparator_offset.py   threshold at the tenth decision after autozero
 # ----------------------------------------------------------------------------
-"""Offset of one mismatch sample: the comparator's threshold at the tenth
-decision of a conversion, after the worst of three histories.
+"""Offset of one mismatch sample, the threshold of the tenth decision after
+the worst of three histories, confirmed by decisions on each side of it.
 
-Each frame of benches/comparator_offset.sp samples a zero input, puts nine
-residues of a history on the bottom plates (1: all high from 0.78 V, 2: all
-low from -0.78 V, 3: alternating from 0.26 V) and a test value at clock 11.
-A linear estimate of the threshold comes from the gain stage's differential
-at the tenth latch edge of each history and its slope against the plates.
-Decisions are then taken on each side of the estimate farthest from zero,
-0.05 mV away, and the bracket widens away from zero until they differ. The
-figure is the end of the bracket farther from zero.
-
-The histories part from each other only when the first residue arrives, and
-the test values only at clock 11, so the first frame is paused before each
-point and saved (ngspice's snsave), and the others go on from there.
+The histories differ only from the first residue and the test values only
+from clock 11, so every frame after the first resumes from an ngspice
+snapshot of the first, taken just before those points.
 """
 
 import os
@@ -29,10 +20,10 @@ import deck  # noqa: E402
 
 SOURCE = "benches/comparator_offset.sp"
 
-# Frame times. The first residue reaches the bottom plates at tfirst, 150 ns,
-# and the test value at clock 11, 921.7 ns; the snapshots are taken before
-# each. The tenth latch edge falls between 943 and 968 ns, and DEC is read
-# before clock 12, as the logic reads it.
+# Frame times. The first residue reaches the bottom plates at 150 ns and the
+# test value at clock 11, 921.7 ns, and a snapshot is taken before each. The
+# tenth latch edge falls between 943 and 968 ns, and DEC is read before
+# clock 12, as the logic reads it.
 T_HISTORY = "145n"
 T_TEST = "915n"
 T_LATCH_FROM = "943n"

@@ -138,8 +138,9 @@ The table below lists every finding of the three readings.
    * - R13
      - The offset row, the converter and the planted faults together exceed the CI time aim.
      - high
-     - Six frames an offset sample, five of them resumed from ngspice snapshots; the model's search likewise;
-       whole-macro decks at reltol 1e-3; faults aimed at short benches; CPU minutes a bench and corner in the README.
+     - Six frames an offset sample, five of them resumed from ngspice snapshots, and the model's search likewise.
+       The converter, power and powerdown decks at reltol 1e-3, faults aimed at short benches, CPU minutes a bench
+       and corner in the README.
      - The README's CPU table and the time of the final CI run; both CPU budgets are still missed.
    * - R14
      - In tester mode, Vin = +0.8 V with TEST_CODE = 0 drives TOPP to 1.34 V and TOPN below VSS.

@@ -150,8 +150,9 @@ samples gave a value. Two changes closed the slow corner (failure note 25): the 
 into loads of about half the resistance, and a new phase, GRST, holds the gain-stage reset for one more RC delay after
 the equalizer opens, so that the gain stage integrates only the tail of the preamplifier's return to its stored
 offset. The frames cap their time step at 0.15 ns and run on the trapezoidal rule (failure notes 26, 32 and 38), and
-five of a sample's six frames go on from ngspice snapshots of the first (failure note 44). The history drift at fast, 0.190 mV, stays above the architecture's budget of 0.1 mV (signoff/pending); it was 0.112 mV
-with the schematic switch.
+five of a sample's six frames go on from ngspice snapshots of the first (failure note 44). The history drift at fast,
+0.190 mV, stays above the architecture's budget of 0.1 mV (signoff/pending); it was 0.112 mV with the schematic
+switch.
 
 | Corner | 3-sigma band | Samples | Largest sampling error | Largest history drift |
 |---|---|---|---|---|
@@ -272,52 +273,52 @@ own. The sampling switch's on-resistance at ss_hot_low, 860 ohm, is the closest 
 
 ## 4 Run time
 
-Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below for this session's
-machine, an 8-core AMD EPYC at 2.0 GHz, which runs unchanged decks about 1.8 times slower than the 2.6 GHz machine of
-the clean-clone CI of commit 37b07f4 (an offset frame alone 93 s). The benches that this commit changed were timed
-in its `signoff sim` runs of 2026-12-27; the others are the clean-clone CI of commit 42ab32e on this machine. The
-offset bench runs 20 samples a corner, and the model bench five, and each figure is a sample's.
+Every bench runs ngspice on one thread. The CPU minutes of each bench a corner are given below from the clean-clone CI
+of commit d0ef463 on this session's machine, an 8-core AMD EPYC at 2.0 GHz, which runs unchanged decks about 1.8 times
+slower than the 2.6 GHz machine of the clean-clone CI of commit 37b07f4 (an offset frame alone took 93 s here). The
+offset bench runs 20 samples a corner and the model bench five, and each of their figures is a sample's.
 
-| Bench | Minutes at tt | at slow | at fast | Run |
-|---|---|---|---|---|
-| comparator_offset, a sample (extracted core and switch) | 4.75 | | | sim, two samples at once |
-| comparator_offset, a sample, six whole frames (before this commit) | 15.6 to 16.6 | 15.6 to 16.6 | 15.1 to 19.4 | CI of 42ab32e |
-| comparator_resolve | 1.4 | 1.3 | 1.3 | CI of 42ab32e |
-| comparator_noise, comparator_loop | below 0.1 | below 0.1 | below 0.1 | CI of 42ab32e |
-| converter (reltol 1e-3) | 36.2 | 37.9 | 33.3 | sim, 15 runs on 8 cores |
-| power (reltol 1e-3) | 9.8 | | 8.7 | sim, 15 runs on 8 cores |
-| powerdown, with the wake case (reltol 1e-3) | | | 2.8 | sim, 15 runs on 8 cores |
-| burst | 11.0 | 11.3 | 11.8 | CI of 42ab32e |
-| bias | below 0.1 | below 0.1 | below 0.1 | CI of 42ab32e |
-| bootstrap_switch (ron and stress, phase_gen driving) | 14.4 | 11.7 | 12.7 | CI of 42ab32e |
-| phase_gen | 1.1 | 1.3 | 1.3 | CI of 42ab32e |
-| dac_driver | 0.2 | 0.2 | 0.2 | CI of 42ab32e |
-| tester, two runs | over 30 (cut) | 29.1 | 28.9 | CI of 42ab32e |
-| model, a sample (block runs and Icarus) | 1.3 to 1.5 | | | sim, two samples at once |
-| model_agreement (block runs, converter deck and model) | about 38, not timed | | | the two rows above |
-| logic bench and reset test, flow bench | below 0.1 | | | CI of 42ab32e |
+| Bench | Minutes at tt | at slow | at fast |
+|---|---|---|---|
+| comparator_offset, a sample (extracted core and switch) | 4.9 to 7.0 | 4.5 to 6.1 | 4.9 to 7.1 |
+| comparator_resolve | 0.9 | 0.9 | 0.8 |
+| comparator_noise, comparator_loop | below 0.1 | below 0.1 | below 0.1 |
+| converter (reltol 1e-3) | 34.1 | 35.3 | 31.0 |
+| power (reltol 1e-3) | 9.7 | | 9.9 |
+| powerdown, with the wake case (reltol 1e-3) | | | 2.2 |
+| burst | 10.8 | 10.2 | 10.8 |
+| bias | below 0.1 | below 0.1 | below 0.1 |
+| bootstrap_switch (ron and stress, phase_gen driving) | 12.3 | 11.5 | 12.8 |
+| phase_gen | 1.1 | 1.0 | 1.3 |
+| dac_driver | 0.2 | 0.1 | 0.2 |
+| tester, two runs | 27.5 | 26.8 | 27.2 |
+| model, a sample (block runs and Icarus) | 1.4 to 1.7 | 1.6 to 2.1 | 1.5 to 2.1 |
+| model_agreement (block runs, converter deck and model) | 36.1 | | |
+| logic bench and reset test, flow bench | below 0.1 | | |
 
 The figures of the decks are wall-clock minutes of single-threaded runs, read from the run folders (deck written to
-log closed) while other runs shared the cores, so they overstate the CPU time, most where eight runs shared the 8
-cores; the model's are the CPU seconds that its script prints. An offset sample of six frames took 15.6 to 19.4
-minutes with eight runs at once in the CI of 42ab32e and about 9.3 minutes alone (six frames of 93 s). Five of its
-six frames now go on from ngspice snapshots of the first (failure note 44): 91 s for the first frame, 84 and 86 s for
-the other two histories from 145 ns, and 8 s each for the slope and decision frames from 915 ns. The model's search
-goes on from a snapshot in the same way. The converter, power and powerdown decks take ngspice's default relative
-tolerance of 1e-3, which cuts a converter slot's Newton iterations by 42 %; in this commit's run the converter gave
-the codes of the CI of 37b07f4 at tt and slow, and at fast one code more at -0.3258 V (298), for 0.417 LSB from the
-best-fit line there in place of 0.571. The tester and burst decks keep 1e-4: at 1e-3 the tester's fast run read two
-wrong CMP_OUT signs near the converted codes and at 3e-4 its second run at fast stopped on a time step too small,
-and the burst's analog power figures moved by up to 6 % at 1e-3. The time-outs are 60 minutes for the converter and
-model_agreement and 45 for the tester, so that a machine as slow as this one finishes them. The offset sample and the converter still miss the
-architecture's budgets (1.5 CPU minutes an offset sample on the schematic, 15 a converter corner), and both stand in
-signoff/pending. The burst bench takes about 11 minutes a corner here, against the architecture's estimate of about
-2, because its 3.9 us transient holds a wake, two conversions and a stretch of sleep.
+log closed) while up to eight runs shared the 8 cores, so they slightly overstate the CPU time. model_agreement's is
+the CPU time that its script prints. In the CI of commit 42ab32e on this machine an offset sample of six whole frames
+took 15.1 to 19.4 minutes. Five of its six frames now go on from ngspice snapshots of the first (failure note 44), and
+the model's threshold search goes on from a snapshot in the same way. The converter, power and powerdown decks take
+ngspice's default relative tolerance of 1e-3, which cuts a converter slot's Newton iterations by 42 %. With it the
+converter gives the codes of the CI of 37b07f4 at tt and slow, and at fast one code more at -0.3258 V (298), for 0.417
+LSB from the best-fit line there in place of 0.571. The tester and burst decks keep 1e-4, because at 1e-3 the tester's
+fast run read two wrong CMP_OUT signs near the converted codes and at 3e-4 its second run at fast stopped on a time
+step too small, and the burst's analog power figures moved by up to 6 % at 1e-3. The time-outs are 60 minutes for the
+converter and model_agreement and 45 for the tester, so that a machine as slow as this one finishes them. The offset
+sample and the converter still miss the architecture's budgets (1.5 CPU minutes an offset sample on the schematic, 15
+a converter corner), and both stand in signoff/pending. The burst bench takes about 11 minutes a corner here, against
+the architecture's estimate of about 2, because its 3.9 us transient holds a wake, two conversions and a stretch of
+sleep.
 
-The clean-clone `.ci/run` of commit 42ab32e on this machine ran 3 h 47 min and 1443 CPU minutes and failed on the
-time-outs of the converter, model_agreement and the tester at tt. The clean-clone CI of commit 37b07f4 took 132.9
-minutes and 810 CPU minutes on the 2.6 GHz machine, of which 21 minutes were the planted fault bit_lines_transposed
-rerunning the 15 model runs two at a time.
+The clean-clone `.ci/run` of commit d0ef463 passed (exit 0) in 107.1 minutes on this machine's 8 cores (`make test` in
+6428 s) and 704 CPU minutes, the user and system time of the whole run. That is inside the 120 minutes after which CI
+is cut but over the 90 minutes of the limit. Of the wall time, the specification's rows of signoff/adc.toml took 91.6
+minutes and its planted faults 11.6, nearly all of it the 15 model runs that bit_lines_transposed reruns two at a
+time. The tester's three runs start last with the project rows, 64 minutes into the rows' phase, and set its end. The
+same CI of commit 42ab32e ran 3 h 47 min and 1443 CPU minutes and failed on the time-outs of the converter,
+model_agreement and the tester at tt.
 
 ## 5 Checks not made here
 

@@ -667,3 +667,10 @@ moved the gain stage's slope by 7 % and the history drift from 0.0178 to 0.0114 
 powerdown decks take ngspice's default relative tolerance of 1e-3; the tester, burst, offset, noise, resolve and
 block benches keep the configuration's 1e-4. The time-outs of the converter and model_agreement are now 60 minutes
 and the tester's 45, for a machine as slow as this one.
+
+The clean-clone CI of commit d0ef463 then passed on this machine in 107.1 minutes and 704 CPU minutes, with SIGNOFF
+OPEN on signoff/adc.toml (31 of 33 rows, the two failing rows pending, faults 4 of 4) and SIGNOFF PASS on the three
+block configurations. Its offset band, noise, model and converter figures are those of the runs above, and an offset
+sample took 4.5 to 7.1 minutes with eight runs at once. CI is inside the 120-minute cut here but not inside the 90
+minutes of the limit. The tester's three runs of about 27 minutes, which start last with the project rows, and the
+planted fault's 15 model runs two at a time, about 12 minutes, hold most of what lies beyond 90.
