@@ -55,24 +55,8 @@ SAMPLING_LINES = re.compile(r"^(sample_error_mv = |# latch edge )")
 # Control lines
 # ============================================================================
 
-def ends_check():
-    return [f"if vecmax(time) lt {T_STOP}",
-            '  echo "frame stopped before its end"',
-            "  quit 1",
-            "end"]
-
-
-def latch_edge_figures():
-    """Gain stage and plates at the tenth latch edge, and DEC before clock 12."""
-    return ["let vh = 0.5*v(vdd)[length(time)-1]",
-            "let dy = v(xdut.yp) - v(xdut.yn)",
-            "let dp = v(topp) - v(topn)",
-            f"meas tran tlat  when v(latch)=vh rise=1 td={T_LATCH_FROM}",
-            "meas tran stage_v find dy at=tlat",
-            "meas tran plate_v find dp at=tlat",
-            f"meas tran level find v(dec) at={T_READ}",
-            "let decision = level gt vh",
-            "print stage_v plate_v decision"]
+# end check and the tenth latch edge, which leave vh and dp for the sampling lines
+FRAME_END = deck.latch_edge_lines(T_STOP, T_LATCH_FROM, T_READ)
 
 
 def sampling_figures():
@@ -113,11 +97,14 @@ class Frames:
         self.workdir = workdir
         self.count = 0
 
-    def circuit(self, hist, vtest):
+    def compose(self, hist, vtest):
         self.count += 1
-        name = f"circuit_{self.count}.sp"
-        text = deck.compose_circuit(SOURCE, name, {"hist": hist, "vtest": vtest})
-        return deck.write(self.workdir, name, text)
+        return deck.compose_circuit(SOURCE, f"circuit_{self.count}.sp", {"hist": hist, "vtest": vtest})
+
+    def circuit(self, hist, vtest):
+        """A circuit file for snload."""
+        text = self.compose(hist, vtest)
+        return deck.write(self.workdir, f"circuit_{self.count}.sp", text)
 
     def run(self, text, what, echo=None):
         name = f"frame_{self.count}"
@@ -129,9 +116,7 @@ class Frames:
     def first(self):
         """History 1 at zero from time zero, saved before the first residue
         and before the test value."""
-        circuit = self.circuit(1, 0.0)
-        with open(os.path.join(self.workdir, circuit)) as handle:
-            text = handle.read()
+        text = self.compose(1, 0.0)
         lines = ["set num_threads=1",
                  "save v(topp) v(topn) v(bpd) v(bnd) v(xdut.yp) v(xdut.yn) v(iso) v(latch) "
                  "v(dec) v(vdd)",
@@ -143,7 +128,7 @@ class Frames:
                  "resume",
                  "snsave test_1.snap",
                  "delete all",
-                 "resume"] + ends_check() + latch_edge_figures() + sampling_figures()
+                 "resume"] + FRAME_END + sampling_figures()
         return self.run(deck.with_control(text, lines), "history 1, from zero", SAMPLING_LINES)
 
     def history(self, hist):
@@ -153,14 +138,14 @@ class Frames:
                  "resume",
                  f"snsave test_{hist}.snap",
                  "delete all",
-                 "resume"] + ends_check() + latch_edge_figures()
+                 "resume"] + FRAME_END
         text = deck.resume_script(f"frame {self.count}", circuit, "history.snap", lines)
         return self.run(text, f"history {hist}, from the first residue")
 
     def test(self, hist, vtest):
         """A test value after a history, from the snapshot before clock 11."""
         circuit = self.circuit(hist, vtest)
-        lines = ["resume"] + ends_check() + latch_edge_figures()
+        lines = ["resume"] + FRAME_END
         text = deck.resume_script(f"frame {self.count}", circuit, f"test_{hist}.snap", lines)
         return self.run(text, f"history {hist}, test {vtest * 1e3:+.6f} mV")
 

@@ -191,3 +191,27 @@ def write(workdir, name, text):
     with open(os.path.join(workdir, name), "w") as handle:
         handle.write(text)
     return name
+
+
+# ============================================================================
+# Comparator frames
+# ============================================================================
+
+def latch_edge_lines(t_stop, t_latch_from, t_read):
+    """Control lines after a comparator frame: the end check, then the gain
+    stage and the plates at the first latch edge after t_latch_from and DEC
+    at t_read. They leave vh and the differentials dy and dp for lines that
+    follow."""
+    return [f"if vecmax(time) lt {t_stop}",
+            '  echo "frame stopped before its end"',
+            "  quit 1",
+            "end",
+            "let vh = 0.5*v(vdd)[length(time)-1]",
+            "let dy = v(xdut.yp) - v(xdut.yn)",
+            "let dp = v(topp) - v(topn)",
+            f"meas tran tlat  when v(latch)=vh rise=1 td={t_latch_from}",
+            "meas tran stage_v find dy at=tlat",
+            "meas tran plate_v find dp at=tlat",
+            f"meas tran level find v(dec) at={t_read}",
+            "let decision = level gt vh",
+            "print stage_v plate_v decision"]

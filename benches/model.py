@@ -180,27 +180,11 @@ T_STOP = "505n"
 T_MAX = "0.25n"
 
 
-def frame_figures():
-    """Control lines: end check, then plates, gain stage and DEC."""
-    return [f"if vecmax(time) lt {T_STOP}",
-            '  echo "frame stopped before its end"',
-            "  quit 1",
-            "end",
-            "let vh = 0.5*v(vdd)[length(time)-1]",
-            f"meas tran tlat  when v(latch)=vh rise=1 td={T_LATCH_FROM}",
-            f"meas tran level find v(dec) at={T_READ}",
-            "let plates = v(topp) - v(topn)",
-            "let stage = v(xdut.yp) - v(xdut.yn)",
-            "meas tran plate_v find plates at=tlat",
-            "meas tran stage_v find stage at=tlat",
-            "let decision = level gt vh",
-            "print plate_v stage_v decision"]
-
-
 def offset_frame(workdir):
     """frame(vtest) for search_threshold: the first frame runs from zero and
     is saved before the test value, and later ones resume from there."""
     count = 0
+    frame_end = deck.latch_edge_lines(T_STOP, T_LATCH_FROM, T_READ)
 
     def frame(vtest):
         nonlocal count
@@ -214,12 +198,12 @@ def offset_frame(workdir):
                      f"tran 1n {T_STOP} 0 {T_MAX}",
                      "snsave test.snap",
                      "delete all",
-                     "resume"] + frame_figures()
+                     "resume"] + frame_end
             text = deck.with_control(circuit, lines)
         else:
             circuit_file = deck.write(workdir, f"{name}_circuit.sp", circuit)
             text = deck.resume_script(name, circuit_file, "test.snap",
-                                      ["set numdgt=10", "resume"] + frame_figures())
+                                      ["set numdgt=10", "resume"] + frame_end)
         figures = deck.run_text(text, name, workdir, ["plate_v", "stage_v", "decision"])
         print(f"# offset frame {count}: vtest {vtest * 1e3:+.4f} mV, plates "
               f"{figures['plate_v'] * 1e3:+.4f} mV, gain stage {figures['stage_v'] * 1e3:+.2f} mV, "
