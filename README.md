@@ -305,12 +305,12 @@ ngspice's default relative tolerance of 1e-3, which cuts a converter slot's Newt
 converter gives the codes of the CI of 37b07f4 at tt and slow, and at fast one code more at -0.3258 V (298), for 0.417
 LSB from the best-fit line there in place of 0.571. The tester and burst decks keep 1e-4, because at 1e-3 the tester's
 fast run read two wrong CMP_OUT signs near the converted codes and at 3e-4 its second run at fast stopped on a time
-step too small, and the burst's analog power figures moved by up to 6 % at 1e-3. The time-outs are 60 minutes for the
-converter and model_agreement and 45 for the tester, so that a machine as slow as this one finishes them. The offset
-sample and the converter still miss the architecture's budgets (1.5 CPU minutes an offset sample on the schematic, 15
-a converter corner), and both stand in signoff/pending. The burst bench takes about 11 minutes a corner here, against
-the architecture's estimate of about 2, because its 3.9 us transient holds a wake, two conversions and a stretch of
-sleep.
+step too small, and the burst's analog power figures moved by up to 6 % at 1e-3. The time-outs stay at 45 minutes for
+the converter and model_agreement and the default 30 for the tester, which leaves 2.5 minutes beside the tester's 27.5
+at tt in that run. The offset sample and the converter still miss the architecture's budgets (1.5 CPU minutes an
+offset sample on the schematic, 15 a converter corner), and both stand in signoff/pending. The burst bench takes about
+11 minutes a corner here, against the architecture's estimate of about 2, because its 3.9 us transient holds a wake,
+two conversions and a stretch of sleep.
 
 The clean-clone `.ci/run` of commit d0ef463 passed (exit 0) in 107.1 minutes on this machine's 8 cores (`make test` in
 6428 s) and 704 CPU minutes, the user and system time of the whole run. That is inside the 120 minutes after which CI

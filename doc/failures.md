@@ -665,8 +665,10 @@ alike; at reltol 3e-4 the tester's second run at fast stopped on a time step too
 analog power figures moved by up to 6 % at 1e-3. A whole offset sample at 1e-3 (tt sample 1)
 moved the gain stage's slope by 7 % and the history drift from 0.0178 to 0.0114 mV. So only the converter, power and
 powerdown decks take ngspice's default relative tolerance of 1e-3; the tester, burst, offset, noise, resolve and
-block benches keep the configuration's 1e-4. The time-outs of the converter and model_agreement are now 60 minutes
-and the tester's 45, for a machine as slow as this one.
+block benches keep the configuration's 1e-4. Commit d0ef463 had also raised the time-outs of the converter and
+model_agreement to 60 minutes and the tester's to 45. A raised time-out eases a check, and the CI of d0ef463 ran every
+one of them inside the old limits (converter 35.3, model_agreement 36.1, tester 27.5 minutes), so they are back at
+45, 45 and 30.
 
 The clean-clone CI of commit d0ef463 then passed on this machine in 107.1 minutes and 704 CPU minutes, with SIGNOFF
 OPEN on signoff/adc.toml (31 of 33 rows, the two failing rows pending, faults 4 of 4) and SIGNOFF PASS on the three
